@@ -1,0 +1,133 @@
+# -----------------------------------------------------------------------------
+# residue.tcl : stage-one residue error and its operating checks
+# -----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] wave.tcl]
+
+namespace eval residue {}
+
+proc residue::extreme {values kind} {
+    set result [lindex $values 0]
+    foreach value $values {
+        if {($kind eq "max" && $value > $result) || ($kind eq "min" && $value < $result)} {
+            set result $value
+        }
+    }
+    return $result
+}
+
+# Columns: time s3 s5 s3next vinp vinn topp topn sump sumn o1p o1n cmc t1 t0.
+# s3 is stage one's S3 gate, s5 its S5 gate, s3next stage two's S3 gate.
+# Each conversion is classed by the input held on Cs: zero (below 5 % of
+# VDD/2), three quarters (60 % to 90 %) or full scale (above 90 %).
+proc residue::measure {table vdd vgnd1 {hold 1e-9}} {
+    set times [wave::column $table time]
+    set half [expr {$vdd / 2.0}]
+    set instants [wave::crossings $times [wave::column $table s3] $half fall]
+    set ends [wave::crossings $times [wave::column $table s3next] $half fall]
+    set starts [wave::crossings $times [wave::column $table s3next] $half rise]
+    set resets [wave::crossings $times [wave::column $table s5] $half fall]
+    if {[llength $instants] < 2 || [llength $ends] < 2} {
+        error "residue: fewer than two conversions"
+    }
+    set period [expr {([lindex $instants end] - [lindex $instants 0]) / ([llength $instants] - 1)}]
+
+    # Input held on Cs, read once S3 is open
+    set later {}
+    foreach instant $instants { lappend later [expr {$instant + $hold}] }
+    set held {}
+    foreach vinp [wave::sample $times [wave::column $table vinp] $later] \
+            topp [wave::sample $times [wave::column $table topp] $later] \
+            vinn [wave::sample $times [wave::column $table vinn] $later] \
+            topn [wave::sample $times [wave::column $table topn] $later] {
+        lappend held [expr {($vinp - $topp) - ($vinn - $topn)}]
+    }
+
+    # Residue at the end of amplification, when stage two samples
+    set conversions {}
+    foreach instant $instants input $held {
+        set end [lsearch -inline -real -bisect $ends [expr {$instant + $period}]]
+        if {$end eq {} || $end <= $instant} continue
+        lassign [wave::sample $times [wave::column $table o1p] [list $end]] outp
+        lassign [wave::sample $times [wave::column $table o1n] [list $end]] outn
+        lassign [wave::sample $times [wave::column $table t1] [list $end]] upper
+        lassign [wave::sample $times [wave::column $table t0] [list $end]] lower
+        set decision [expr {($upper > $half) + ($lower > $half) - 1}]
+        set ideal [expr {-(2.0 * $input - $decision * $half)}]
+        set ratio [expr {abs($input) / $half}]
+        set class [expr {$ratio < 0.05 ? "zero" : ($ratio < 0.6 ? "other" : ($ratio < 0.9 ? "quarter" : "full"))}]
+        lappend conversions [dict create input $input error [expr {$outp - $outn - $ideal}] \
+            class $class sign [expr {$input > 0 ? "plus" : "minus"}]]
+    }
+
+    # Offset from the zero-input conversions after the first
+    set offsets {}
+    foreach conversion [lrange $conversions 1 end] {
+        if {[dict get $conversion class] eq "zero"} { lappend offsets [dict get $conversion error] }
+    }
+    if {[llength $offsets] == 0} {
+        error "residue: no zero-input conversion"
+    }
+    set offset [expr {[tcl::mathop::+ {*}$offsets] / double([llength $offsets])}]
+
+    set figures [dict create offset_mv [expr {1e3 * $offset}]]
+    set worst 0.0
+    set peak 0.0
+    foreach sign {plus minus} {
+        set found 0
+        foreach conversion $conversions {
+            if {[dict get $conversion class] ne "quarter" || [dict get $conversion sign] ne $sign} continue
+            set found 1
+            set error [expr {[dict get $conversion error] - $offset}]
+            dict set figures error_${sign}_mv [expr {1e3 * $error}]
+            set worst [expr {max($worst, abs($error))}]
+            set input [expr {abs([dict get $conversion input])}]
+            if {abs($input / (0.75 * $half) - 1.0) > 0.01} {
+                error [format "residue: input %.4f V is not within 1 %% of 3/4 full scale %.4f V" \
+                    $input [expr {0.75 * $half}]]
+            }
+            set peak [expr {max($peak, $input)}]
+        }
+        if {!$found} {
+            error "residue: no $sign three-quarter conversion"
+        }
+    }
+    dict set figures error_mv [expr {1e3 * $worst}]
+    dict set figures peak_input_v $peak
+
+    # Output CM at the end of reset and a quarter into amplification
+    set modes {}
+    foreach p [wave::sample $times [wave::column $table o1p] $resets] \
+            n [wave::sample $times [wave::column $table o1n] $resets] {
+        lappend modes [expr {abs(($p + $n) / 2.0 - $vgnd1)}]
+    }
+    dict set figures reset_cm_error_mv [expr {1e3 * [residue::extreme $modes max]}]
+    set quarter {}
+    foreach start $starts { lappend quarter [expr {$start + $period / 8.0}] }
+    set modes {}
+    set usable {}
+    foreach point $quarter { if {$point <= [lindex $times end]} { lappend usable $point } }
+    foreach p [wave::sample $times [wave::column $table o1p] $usable] \
+            n [wave::sample $times [wave::column $table o1n] $usable] {
+        lappend modes [expr {abs(($p + $n) / 2.0 - $half)}]
+    }
+    dict set figures amplify_cm_error_mv [expr {1e3 * [residue::extreme $modes max]}]
+
+    # cmamp output distance from either rail
+    set cmc [wave::column $table cmc]
+    dict set figures cmc_rail_margin_v [expr {min([residue::extreme $cmc min], $vdd - [residue::extreme $cmc max])}]
+
+    # Stage one's reset error when stage two stops amplifying
+    set errors {}
+    foreach p [wave::sample $times [wave::column $table o1p] $instants] \
+            n [wave::sample $times [wave::column $table o1n] $instants] {
+        lappend errors [expr {abs($p - $n)}]
+    }
+    dict set figures reset_error_mv [expr {1e3 * [residue::extreme [lrange $errors 1 end] max]}]
+
+    # Lowest summing-node voltage
+    set lowest {}
+    foreach name {topp topn sump sumn} { lappend lowest [residue::extreme [wave::column $table $name] min] }
+    dict set figures lowest_sum_v [residue::extreme $lowest min]
+    return $figures
+}

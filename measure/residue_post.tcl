@@ -1,0 +1,10 @@
+# -----------------------------------------------------------------------------
+# residue_post.tcl : residue figures from the residue run
+# -----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] residue.tcl]
+
+set table [wave::read [file join $env(SIGNOFF_DIR) residue.txt]]
+dict for {name value} [residue::measure $table $env(SIGNOFF_VDD) $env(SIGNOFF_VGND1)] {
+    puts [format "%s = %.6g" $name $value]
+}

@@ -1,0 +1,94 @@
+# -----------------------------------------------------------------------------
+# test_residue.tcl : residue measurement on a synthetic stage one
+# -----------------------------------------------------------------------------
+
+source [file join [file dirname [info script]] .. measure residue.tcl]
+
+# Synthetic stage one
+# Inputs in units of VDD/2, one per conversion, sampled when clk falls.  The
+# residue carries a gain error and an extra error on plus or minus inputs.
+proc residue_run {args} {
+    set options [dict merge {
+        vdd 1.5 vgnd1 0.2 period 125e-9 step 0.5e-9 gain 0.0 plus 0.0 minus 0.0
+        levels {0 0 0.75 -0.75 0 0.99 -0.99 0} scale 1.0 offset 0.0
+    } $args]
+    dict with options {}
+    set half [expr {$vdd / 2.0}]
+    set perPeriod [expr {int(round($period / $step))}]
+    set rows [expr {([llength $levels] + 1) * $perPeriod}]
+    foreach name {time s3 s5 s3next vinp vinn topp topn sump sumn o1p o1n cmc t1 t0} {
+        dict set table $name {}
+    }
+    for {set row 0} {$row < $rows} {incr row} {
+        set time [expr {$row * $step}]
+        set cycle [expr {$row / $perPeriod}]
+        set inPeriod [expr {($row % $perPeriod) * $step}]
+        set high [expr {$inPeriod >= $period / 2.0}]
+
+        # Conversion sampled at the end of this cycle, and the one amplified
+        # from just after the start of this cycle until S5 closes
+        set tracked [expr {$scale * $half * [lindex $levels [expr {min($cycle, [llength $levels] - 1)}]]}]
+        set index [expr {$inPeriod < 2e-9 ? $cycle - 2 : $cycle - 1}]
+        set amplified [expr {$index >= 0 ? $scale * $half * [lindex $levels [expr {min($index, [llength $levels] - 1)}]] : 0.0}]
+        set decision [expr {($amplified > $vdd / 8.0) - ($amplified < -$vdd / 8.0)}]
+        set error [expr {-2.0 * $gain * $amplified + ($amplified > 0 ? $plus : ($amplified < 0 ? $minus : 0.0)) + $offset}]
+        set residue [expr {-(2.0 * $amplified - $decision * $half) + $error}]
+
+        set s3 [expr {$high && $inPeriod >= $period / 2.0 + 1e-9 ? $vdd : 0.0}]
+        set s5 [expr {($high && $inPeriod >= $period / 2.0 + 8e-9) || (!$high && $inPeriod < 0.8e-9 && $cycle > 0) ? $vdd : 0.0}]
+        set s3next [expr {!$high && $inPeriod >= 2e-9 ? $vdd : 0.0}]
+        if {$inPeriod < 2e-9 || $inPeriod >= $period / 2.0 + 8e-9} {
+            set outCm $vgnd1
+            set outDiff 0.0
+        } else {
+            set outCm $half
+            set outDiff $residue
+        }
+        dict lappend table time $time
+        foreach name {s3 s5 s3next} { dict lappend table $name [set $name] }
+        dict lappend table vinp [expr {$high ? $half + $tracked / 2.0 : $vgnd1}]
+        dict lappend table vinn [expr {$high ? $half - $tracked / 2.0 : $vgnd1}]
+        set held [expr {$cycle >= 1 ? $scale * $half * [lindex $levels [expr {min($cycle - 1, [llength $levels] - 1)}]] : 0.0}]
+        dict lappend table topp [expr {$high ? $vgnd1 : $vgnd1 - ($half + $held / 2.0 - $vgnd1)}]
+        dict lappend table topn [expr {$high ? $vgnd1 : $vgnd1 - ($half - $held / 2.0 - $vgnd1)}]
+        dict lappend table sump 0.09
+        dict lappend table sumn 0.09
+        dict lappend table o1p [expr {$outCm + $outDiff / 2.0}]
+        dict lappend table o1n [expr {$outCm - $outDiff / 2.0}]
+        dict lappend table cmc 0.6
+        set decided [expr {$inPeriod < 1e-9 ? $cycle - 2 : $cycle - 1}]
+        set judged [expr {$decided >= 0 ? [lindex $levels [expr {min($decided, [llength $levels] - 1)}]] : 0.0}]
+        set upper [expr {$judged > 0.25 ? $vdd : 0.0}]
+        set lower [expr {$judged > -0.25 ? $vdd : 0.0}]
+        dict lappend table t1 $upper
+        dict lappend table t0 $lower
+    }
+    return $table
+}
+
+# Gain error of 0.1 % reads 2 x 0.001 x 0.5625 V
+set figures [residue::measure [residue_run gain 0.001] 1.5 0.2]
+check::near "gain error at 3/4 scale" [dict get $figures error_mv] 1.125 0.01
+check::near "plus and minus errors agree in size" [dict get $figures error_plus_mv] -1.125 0.01
+check::near "offset is removed" [dict get [residue::measure [residue_run gain 0.001 offset 0.004] 1.5 0.2] error_mv] 1.125 0.01
+check::near "offset is reported" [dict get [residue::measure [residue_run offset 0.004] 1.5 0.2] offset_mv] 4.0 0.01
+check::near "twice the gain error reads twice" [dict get [residue::measure [residue_run gain 0.002] 1.5 0.2] error_mv] 2.25 0.01
+
+# Worst of unequal errors, in both orders
+check::near "minus worse" [dict get [residue::measure [residue_run plus 0.0005 minus -0.002] 1.5 0.2] error_mv] 2.0 0.01
+check::near "plus worse" [dict get [residue::measure [residue_run plus 0.002 minus -0.0005] 1.5 0.2] error_mv] 2.0 0.01
+
+# Operating checks
+set figures [residue::measure [residue_run] 1.5 0.2]
+check::near "ideal stage reads zero" [dict get $figures error_mv] 0.0 1e-6
+check::near "reset CM at gnd1" [dict get $figures reset_cm_error_mv] 0.0 1e-6
+check::near "amplify CM at VDD/2" [dict get $figures amplify_cm_error_mv] 0.0 1e-6
+check::near "cmamp margin" [dict get $figures cmc_rail_margin_v] 0.6 1e-9
+check::near "lowest summing node" [dict get $figures lowest_sum_v] [expr {0.2 - (0.75 + 0.99 * 0.75 / 2.0 - 0.2)}] 1e-6
+check::near "peak input at 3/4 scale" [dict get $figures peak_input_v] 0.5625 1e-6
+
+# Wrong input scale, missing conversions, missing columns
+check::fails "input 2 % low fails" {residue::measure [residue_run scale 0.98] 1.5 0.2} "*not within 1 %*"
+check::fails "no zero input fails" {residue::measure [residue_run levels {0.75 -0.75 0.75 -0.75}] 1.5 0.2} "*no zero-input*"
+check::fails "no minus input fails" {residue::measure [residue_run levels {0 0 0.75 0}] 1.5 0.2} "*no minus*"
+check::fails "missing column fails" {residue::measure [dict remove [residue_run] cmc] 1.5 0.2} "*no column 'cmc'*"
