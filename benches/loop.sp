@@ -8,11 +8,11 @@ loop bench
 * stage.spice with three loops opened for injection: at the opamp inputs
 * (differential, series voltage), at the opamp's CM control input and at the
 * gnd1 buffer's shunt drain (both by voltage and current injection).  The DC
-* point of a floating summing node comes from a 1 Gohm element to the level
-* that it holds in the transient, vgnd1 - (VDD/2 - vgnd1) (Cs - Cf) / (Cs + Cf
-* + C + 3/4 C + Cp), with Cs - Cf = 0.6 pF of 3.1 pF.  A 1 Tohm element let
-* the junction leakage of S4 pull the node 60 mV low; 1 Gohm still sits far
-* below the 50 Mohm of the node's capacitance at 1 kHz, where gain is read.
+* point of a floating summing node comes from a 1 GH bench inductor to the
+* level that it holds in the transient, vgnd1 - (VDD/2 - vgnd1) (Cs - Cf) /
+* (Cs + Cf + C + 3/4 C + Cp), with Cs - Cf = 0.6 pF of 3.1 pF.  Junction
+* leakage moved the node by 60 mV through 1 Tohm at tt and by 0.9 V through
+* 1 Gohm at ss_hot; the inductor holds the level and is 6 Tohm at 1 kHz.
 
 .include spice/stage.spice
 .include spice/backend.spice
@@ -60,24 +60,33 @@ rin4n mid_source in4n 200
 * n1: stage one amplifying, stage two sampling
 xd1 in1p in1n o1p o1n f1p f1n r1p r1n co1 ca1 g1_1 sh1 0 0 vdd vdd ib1 vgnd1 vdd vss opened
 xl1 o1n o1p l1p l1n u1 u0 vdd vdd 0 0 ib5 vgnd1 vdd vss stage
-rh1p f1p level 1e9
-rh1n f1n level 1e9
+lh1p f1p level 1e9
+lh1n f1n level 1e9
 
 * n2: stage one resetting, stage two amplifying
 xd2 in2p in2n o2p o2n f2p f2n r2p r2n co2 ca2 g1_2 sh2 vdd vdd 0 0 ib2 vgnd1 vdd vss opened
 xl2 o2n o2p l2p l2n m2p m2n m2p m2n lc2 lc2 lg2 lg2 0 0 vdd vdd ib6 vgnd1 vdd vss opened
-rh2p m2p level 1e9
-rh2n m2n level 1e9
+lh2p m2p level 1e9
+lh2n m2n level 1e9
 
 * n3: stage eight amplifying, back end sampling
 xd3 in3p in3n o3p o3n f3p f3n r3p r3n co3 ca3 g1_3 sh3 0 0 vdd vdd ib3 vgnd1 vdd vss opened
 xl3 o3n o3p b32 b31 b30 vdd vdd 0 0 vgnd1 vdd vss backend
-rh3p f3p level 1e9
-rh3n f3n level 1e9
+lh3p f3p level 1e9
+lh3n f3n level 1e9
 
 * n4: stage eight resetting, back end in its amplify phase
 xd4 in4p in4n o4p o4n f4p f4n r4p r4n co4 ca4 g1_4 sh4 vdd vdd 0 0 ib4 vgnd1 vdd vss opened
 xl4 o4n o4p b42 b41 b40 0 0 vdd vdd vgnd1 vdd vss backend
+
+* The operating point can settle in a second state with every output near
+* 0.46 V and S5 open (ss_hot); source stepping, which powers the circuit up
+* as a ramp would, and these starting values lead it to the working one.
+.option itl1 = 1000 gminsteps = 50 srcsteps = 50
+.nodeset v(o1p) = {vdd / 2} v(o1n) = {vdd / 2} v(o3p) = {vdd / 2} v(o3n) = {vdd / 2}
+.nodeset v(o2p) = {vgnd1} v(o2n) = {vgnd1} v(o4p) = {vgnd1} v(o4n) = {vgnd1}
+.nodeset v(f1p) = {sum_level} v(f1n) = {sum_level} v(f3p) = {sum_level} v(f3n) = {sum_level}
+.nodeset v(f2p) = {vgnd1} v(f2n) = {vgnd1} v(f4p) = {vgnd1} v(f4n) = {vgnd1}
 
 * injection: differential at the opamp inputs, CM at cmc, gnd1 at the shunt
 vdp1 r1p f1p dc 0 ac 0.5

@@ -8,7 +8,8 @@ noise bench
 * the differential output noise of .noise integrated from 1 kHz to 10 GHz,
 * an estimate of what the amplify phase samples.  The kT/C terms of S3 and S5
 * are added by measure/noise_post.tcl from the unit capacitance read here at
-* the corner.  Bench resistors are noiseless.
+* the corner.  Bench resistors are noiseless, and the floating summing nodes
+* take their DC level through 1 GH bench inductors.
 
 .include spice/stage.spice
 
@@ -37,8 +38,8 @@ rinn vgnd1 inn 200 noisy=0
 
 xs1 inp inn o1p o1n t1 t0 0 0 vdd vdd ib1 vgnd1 vdd vss stage
 xs2 o1n o1p o2p o2n u1 u0 vdd vdd 0 0 ib2 vgnd1 vdd vss stage
-rhp xs1.inp level 1e9 noisy=0
-rhn xs1.inn level 1e9 noisy=0
+lhp xs1.inp level 1e9
+lhn xs1.inn level 1e9
 
 * one capacitor unit, read at 1 MHz
 vunit unit 0 dc 0 ac 1

@@ -1,6 +1,6 @@
 power bench
 * -----------------------------------------------------------------------------
-* power.sp : supply power of the converter over 16 conversions
+* power.sp : supply power of the converter over 8 conversions
 * -----------------------------------------------------------------------------
 
 .include spice/stage.spice
@@ -9,7 +9,7 @@ power bench
 
 .param period = {narrow > 0.5 ? 500n : 125n}
 .param amplitude = {0.891 * vdd / 2}
-.param frequency = {7 / (16 * period)}
+.param frequency = {3 / (8 * period)}
 
 * supply, reference and bias
 vdd vdd 0 {vdd}
@@ -36,11 +36,11 @@ xadc vinp vinn clk narrow ibias vgnd1 trk
 + t1_1 t1_0 t2_1 t2_0 t3_1 t3_0 t4_1 t4_0 t5_1 t5_0 t6_1 t6_0 t7_1 t7_0 t8_1 t8_0
 + t9_2 t9_1 t9_0 vdd vss adc
 
-* supply current after 8 cycles of settling
-.meas tran supply_a avg i(vdd) from={8 * period} to={24 * period}
+* supply current over 8 conversions after 4 cycles of settling
+.meas tran supply_a avg i(vdd) from={4 * period} to={12 * period}
 .meas tran power_mw param = '-supply_a * vdd * 1e3'
 
 .option klu
 .save i(vdd)
-.tran 1n {24 * period}
+.tran {period / 125} {12 * period}
 .end

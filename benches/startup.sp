@@ -89,5 +89,5 @@ reset
 run
 wrdata startup_held.txt v(clk) v(start) v(xadc.o1p) v(xadc.o1n) v(xadc.o2p) v(xadc.o2n) v(xadc.o3p) v(xadc.o3n) v(xadc.o4p) v(xadc.o4n) v(xadc.o5p) v(xadc.o5n) v(xadc.o6p) v(xadc.o6n) v(xadc.o7p) v(xadc.o7n) v(xadc.o8p) v(xadc.o8n)
 .endc
-.tran 1n {stop}
+.tran {period / 125} {stop}
 .end

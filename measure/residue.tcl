@@ -6,6 +6,12 @@ source [file join [file dirname [info script]] wave.tcl]
 
 namespace eval residue {}
 
+proc residue::after {times begin} {
+    set kept {}
+    foreach time $times { if {$time > $begin} { lappend kept $time } }
+    return $kept
+}
+
 proc residue::extreme {values kind} {
     set result [lindex $values 0]
     foreach value $values {
@@ -19,8 +25,9 @@ proc residue::extreme {values kind} {
 # Columns: time s3 s5 s3next vinp vinn topp topn sump sumn o1p o1n cmc t1 t0.
 # s3 is stage one's S3 gate, s5 its S5 gate, s3next stage two's S3 gate.
 # Each conversion is classed by the input held on Cs: zero (below 5 % of
-# VDD/2), three quarters (60 % to 90 %) or full scale (above 90 %).
-proc residue::measure {table vdd vgnd1 {hold 1e-9}} {
+# VDD/2), three quarters (60 % to 90 %) or full scale (above 90 %).  The
+# first warmup conversions, and every edge before their end, are left out.
+proc residue::measure {table vdd vgnd1 {warmup 2} {hold 1e-9}} {
     set times [wave::column $table time]
     set half [expr {$vdd / 2.0}]
     set instants [wave::crossings $times [wave::column $table s3] $half fall]
@@ -31,6 +38,14 @@ proc residue::measure {table vdd vgnd1 {hold 1e-9}} {
         error "residue: fewer than two conversions"
     }
     set period [expr {([lindex $instants end] - [lindex $instants 0]) / ([llength $instants] - 1)}]
+    if {[llength $instants] <= $warmup + 2} {
+        error "residue: fewer than two conversions after the warm-up"
+    }
+    set begin [lindex $instants $warmup]
+    set instants [lrange $instants $warmup end]
+    set ends [residue::after [wave::crossings $times [wave::column $table s3next] $half fall] $begin]
+    set starts [residue::after $starts $begin]
+    set resets [residue::after $resets $begin]
 
     # Input held on Cs, read once S3 is open
     set later {}
@@ -60,9 +75,9 @@ proc residue::measure {table vdd vgnd1 {hold 1e-9}} {
             class $class sign [expr {$input > 0 ? "plus" : "minus"}]]
     }
 
-    # Offset from the zero-input conversions after the first
+    # Offset from the zero-input conversions
     set offsets {}
-    foreach conversion [lrange $conversions 1 end] {
+    foreach conversion $conversions {
         if {[dict get $conversion class] eq "zero"} { lappend offsets [dict get $conversion error] }
     }
     if {[llength $offsets] == 0} {
@@ -123,7 +138,7 @@ proc residue::measure {table vdd vgnd1 {hold 1e-9}} {
             n [wave::sample $times [wave::column $table o1n] $instants] {
         lappend errors [expr {abs($p - $n)}]
     }
-    dict set figures reset_error_mv [expr {1e3 * [residue::extreme [lrange $errors 1 end] max]}]
+    dict set figures reset_error_mv [expr {1e3 * [residue::extreme $errors max]}]
 
     # Lowest summing-node voltage
     set lowest {}

@@ -89,6 +89,6 @@ check::near "peak input at 3/4 scale" [dict get $figures peak_input_v] 0.5625 1e
 
 # Wrong input scale, missing conversions, missing columns
 check::fails "input 2 % low fails" {residue::measure [residue_run scale 0.98] 1.5 0.2} "*not within 1 %*"
-check::fails "no zero input fails" {residue::measure [residue_run levels {0.75 -0.75 0.75 -0.75}] 1.5 0.2} "*no zero-input*"
-check::fails "no minus input fails" {residue::measure [residue_run levels {0 0 0.75 0}] 1.5 0.2} "*no minus*"
+check::fails "no zero input fails" {residue::measure [residue_run levels {0.75 -0.75 0.75 -0.75 0.75 -0.75}] 1.5 0.2} "*no zero-input*"
+check::fails "no minus input fails" {residue::measure [residue_run levels {0 0 0.75 0 0.75 0}] 1.5 0.2} "*no minus*"
 check::fails "missing column fails" {residue::measure [dict remove [residue_run] cmc] 1.5 0.2} "*no column 'cmc'*"

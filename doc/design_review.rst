@@ -1,0 +1,148 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst : review findings and the runs that cover them
+.. ---------------------------------------------------------------------------
+
+Design review
+=============
+
+1. Findings of the architecture review
+--------------------------------------
+
+The plan was reviewed before design work by reviewers who had no part in it.
+Each finding is listed below with its failing case, its severity, the fix
+taken and the test or run that covers it. Figures quoted here come from the
+schematic at the corner named, through ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - cmamp aiming the output CM at VDD/2 during reset parks the PMOS pair
+       above the rail, or saturates the loop every half period.
+     - blocking
+     - cmamp senses through a res_high_po divider of 1/4 to vss with a
+       PMOS-input error amplifier; its reference is VDD/8 while amplifying
+       and vgnd1/4 while resetting, chosen by NMOS switches on the stage's
+       delayed sample phase. S5 closes each output onto its own input.
+     - ``make cmsweep`` (bench ``cmsweep`` at ss_cold and ff_cold: one zero
+       of the restoring current in each wiring, tail Vds printed). The
+       ``residue`` bench prints ``reset_cm_error_mv``,
+       ``amplify_cm_error_mv`` and ``cmc_rail_margin_v``. The quarter-phase
+       CM target of 10 mV is not met (45 mV at tt); see doc/failures.rst.
+   * - R2
+     - The loop bench saw only the amplify network, had no DC point and no
+       reset loop at beta = 1.
+     - blocking
+     - The opamp is compensated for the reset loop. The ``loop`` bench
+       opens stage one and stage eight in both networks, next-stage loads
+       included, and reports the worst. The DC point comes from a 1 Gohm
+       element to the summing-node level.
+     - ``loop`` bench at every corner in both speeds, printing the DC
+       levels. The ``residue`` bench prints ``reset_error_mv``.
+   * - R3
+     - The previous stage reset before the reference pairs joined the
+       summing node, pulling it to -0.36 V.
+     - serious
+     - The delayed phases rise about 8 ns after the advanced ones, after
+       decision and steering; the rising bottom plate switches first.
+     - ``residue`` bench prints ``lowest_sum_v`` (stage one's top plates
+       and opamp inputs) at every corner.
+   * - R4
+     - The noise sum left out S5, the opamp's excess noise and cap low.
+     - serious
+     - Cs = 1.2 pF, Cc = 2 pF, the S5 term in the sum, the opamp term from
+       .noise, the unit capacitance read at the corner.
+     - ``noise`` bench at every corner at 85 C in both speeds;
+       ``tests/test_noise.tcl`` checks the kT/C terms against hand values.
+   * - R5
+     - The port table gave half of full scale per side.
+     - serious
+     - VDD/2 +- VDD/4 per side, every bench level derived from ``{vdd}``.
+     - ``sine`` and ``residue`` measurements fail unless the peak input on
+       stage one's Cs is within 1 % of 0.891 VDD/2 and 0.75 VDD/2
+       (``tests/test_sine.tcl``, ``tests/test_residue.tcl``).
+   * - R6
+     - Reference-packet mismatch of seven MIM units fails a residue row on
+       fixed seeds about 80 % of the time.
+     - serious
+     - The residue row stays nominal; the model is to carry the mismatch.
+     - Comes with the corners and mismatch work and the layout; not built.
+   * - R7
+     - Comparing codes with the pin voltage reads the sampling lag as error.
+     - serious
+     - Each code is compared with the differential voltage held on stage
+       one's Cs, read 1 ns after its S3 gate falls through VDD/2.
+     - ``tests/test_sine.tcl``: an ideal converter with a 0.4 ns aperture
+       delay reads below 0.3 LSB rms; half gain and the rising edge fail.
+   * - R8
+     - The CI run did not fit its time.
+     - blocking
+     - The sine bench has ``minutes = 90``; benches use a 1 ns maximum step.
+     - The README's table of CPU minutes per run, read from the logs.
+   * - R9
+     - The settling budget treated the amplify loop as one pole.
+     - serious
+     - Opamp targets stated at ss_hot with cap high.
+     - Comes with the corners work; the ``loop`` bench prints the amplify
+       crossover (``opamp_cross_n1``) at every corner now.
+   * - R10
+     - A PMOS pair near gnd1 leaves about 0.2 V for its tail at ss, 0 C.
+     - serious
+     - Input pairs at L = 0.15 um in weak inversion, every amplifier input
+       near gnd1 or near VDD.
+     - ``make oppoint`` (``loop`` bench at ss_cold in both speeds) prints
+       ``opamp_tail_vds_*`` and ``cmamp_tail_vds_*``.
+   * - R11
+     - The over-range flag could never be asserted.
+     - minor
+     - Dropped; the output saturates.
+     - ``make test-rtl`` drives inputs beyond full scale and checks 0 and
+       1023.
+
+2. Findings of the second review
+--------------------------------
+
+A second reading of the plan raised four cases, entered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - No.
+     - Failing case
+     - Fix
+     - Test or run
+   * - S1
+     - Narrow mode quarters the comparator preamplifiers yet keeps the 8 ns
+       decision window; no row converts in narrow mode.
+     - The comparator is a dynamic StrongARM latch with no static bias, so
+       narrow mode leaves its decision time unchanged.
+     - A short narrow-mode sine at every corner is not built yet; it is on
+       the pending list.
+   * - S2
+     - The wiring between stage one's drawn cells would be in no
+       extraction.
+     - Comes with the layout of stage one, which is to be drawn as one
+       placed and routed top cell.
+     - Not built; on the pending list.
+   * - S3
+     - The sine error is taken from the voltage already on Cs, so an
+       acquisition error cannot fail it.
+     - The sine bench also compares the codes with the sine applied at the
+       source, with only a constant delay fitted, and prints
+       ``source_error_lsb``, held to 3 LSB rms by a row of the project.
+     - ``tests/test_sine.tcl`` shows a 1 % acquisition loss reading above
+       2 LSB against the source.
+   * - S4
+     - The start-up case with outputs at vdd is the same as at vss when the
+       supply ramps from zero.
+     - The ``startup`` bench has a second run on a settled supply with every
+       stage output and opamp input held at vdd and then released.
+     - ``startup`` bench, figure ``cycles_held``; ``cycles`` is the worse
+       of the two runs.

@@ -1,0 +1,93 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst : design failures met, with cause and fix
+.. ---------------------------------------------------------------------------
+
+Design failures
+===============
+
+Each failure met while building the first cut is listed with its cause and
+the fix taken. Figures are from the schematic unless stated.
+
+1. Opamp gain short of the loop-gain row
+----------------------------------------
+
+A PMOS pair loaded straight by NMOS devices could not reach 76 dB of
+open-loop gain. The short input devices have an intrinsic gain of 7 to 45,
+and the second-stage gate sits at 0.7 to 0.8 V, so no cascode fits above the
+pair. The first stage was made a folded cascode whose NMOS sinks take the
+common-mode control. The amplify-network loop gain is now 68 to 76 dB over
+the corners.
+
+2. Second-stage gate collapse while the CM loop slews
+-----------------------------------------------------
+
+When the output common mode stepped from gnd1 to VDD/2, the folded node
+fell far enough to cut off the second stage, and the CM loop took several
+nanoseconds to recover. A clamp from a replica level keeps the node up, at a
+cost of about 3 dB of loop gain.
+
+3. Ratioed devices that did not match
+-------------------------------------
+
+ngspice picks the SKY130 model bin from the total width, not the width per
+finger, so devices drawn as ratios of one unit with different finger counts
+fell in different bins and did not mirror their ratio. Every ratioed NMOS now
+has a total width of at least 7 um, which keeps all of them in one bin.
+
+4. Comparator inputs following the input common mode
+----------------------------------------------------
+
+The comparator nodes were reset to g1 while the stage input sat at gnd1, and
+then followed the input's common mode up to about 0.6 V during sampling,
+where the PMOS input pair of the latch is nearly off at ss, 1.4 V, 0 C. Two
+extra capacitor units on each node, driven by the threshold net, now pull
+both sides down together, so the nodes sit at 0.14 to 0.25 V when the
+comparators decide.
+
+5. Comparator reset overlapping the input's return
+--------------------------------------------------
+
+The comparator-node reset opened on the same edge on which the driver
+starts to track again, and the reset partly followed the input. The
+thresholds moved to about +-0.203 V from +-0.1875 V. The reset is now the AND
+of the advanced and delayed amplify phases, so it opens 0.8 ns earlier.
+
+6. Loop bench summing node pulled low
+-------------------------------------
+
+With a 1 Tohm element setting the DC level of a floating summing node, the
+junction leakage of the switches pulled the node 60 mV below the level it
+holds in the transient at tt, and a 1 Gohm element let it rise to 0.99 V at
+ss_hot, where the input pair's tail then had 0.12 V left. A 1 GH bench
+inductor now holds the level at DC and is 6 Tohm at 1 kHz, where loop gain
+is read. At ss_hot the operating point also settled in a second state with
+S5 open; the loop bench now uses source stepping and starting values.
+
+7. Converter transient too slow for the sine run
+------------------------------------------------
+
+A transient step argument of 0.1 ns made ngspice cap its time step at
+0.1 ns, so the whole converter ran at about 4000 points per microsecond and
+a 128-conversion run would have taken hours. Benches now give 1 ns (or a
+125th of the clock period), and ngspice steps as finely as the edges need;
+the two-stage bench ran 2.8 times faster. Behavioural stand-ins for the
+opamp, used only in early scratch runs, also slowed the converter to a
+crawl and were dropped as soon as the transistor opamp existed.
+
+8. Input-referred noise over its row
+------------------------------------
+
+The ``noise`` bench reads 242 uV at tt, 85 C in fast mode against the limit
+of 200 uV. The kT/C terms (131 uV and 64 uV) are as budgeted; the opamp term
+is 192 uV against a budget of 87 uV, because the folded-cascode sinks and
+cascodes add noise that the budget for a simple Miller opamp did not hold.
+The row stays pending.
+
+9. Output CM a quarter into amplification
+-----------------------------------------
+
+The output common mode is 45 mV from VDD/2 a quarter into amplification at
+tt against the 10 mV aim of the review. The CM loop slews 0.55 V through the
+Miller capacitors and its load on about 220 uA per side and overshoots. It
+is within 10 mV by the end of the phase. A class-AB output stage or more
+output current is the likely fix; it is left open.
