@@ -145,7 +145,7 @@ let p1 = 180 / pi * cph(t1)
 meas ac opamp_gain_n1 find m1 at = 1e3
 meas ac opamp_cross_n1 when m1 = 0
 meas ac opamp_lag_n1 find p1 at = opamp_cross_n1
-let opamp_pm_n1 = 180 + opamp_lag_n1
+let opamp_pm_n1 = 180 + opamp_lag_n1 - 360 * floor((opamp_lag_n1 + 360) / 360)
 echo "opamp_pm_n1 = $&opamp_pm_n1"
 echo "opamp_gain_n1 = $&opamp_gain_n1"
 let t2 = -(v(r2p) - v(r2n)) / (v(f2p) - v(f2n))
@@ -154,7 +154,7 @@ let p2 = 180 / pi * cph(t2)
 meas ac opamp_gain_n2 find m2 at = 1e3
 meas ac opamp_cross_n2 when m2 = 0
 meas ac opamp_lag_n2 find p2 at = opamp_cross_n2
-let opamp_pm_n2 = 180 + opamp_lag_n2
+let opamp_pm_n2 = 180 + opamp_lag_n2 - 360 * floor((opamp_lag_n2 + 360) / 360)
 echo "opamp_pm_n2 = $&opamp_pm_n2"
 echo "opamp_gain_n2 = $&opamp_gain_n2"
 let t3 = -(v(r3p) - v(r3n)) / (v(f3p) - v(f3n))
@@ -163,7 +163,7 @@ let p3 = 180 / pi * cph(t3)
 meas ac opamp_gain_n3 find m3 at = 1e3
 meas ac opamp_cross_n3 when m3 = 0
 meas ac opamp_lag_n3 find p3 at = opamp_cross_n3
-let opamp_pm_n3 = 180 + opamp_lag_n3
+let opamp_pm_n3 = 180 + opamp_lag_n3 - 360 * floor((opamp_lag_n3 + 360) / 360)
 echo "opamp_pm_n3 = $&opamp_pm_n3"
 echo "opamp_gain_n3 = $&opamp_gain_n3"
 let t4 = -(v(r4p) - v(r4n)) / (v(f4p) - v(f4n))
@@ -172,7 +172,7 @@ let p4 = 180 / pi * cph(t4)
 meas ac opamp_gain_n4 find m4 at = 1e3
 meas ac opamp_cross_n4 when m4 = 0
 meas ac opamp_lag_n4 find p4 at = opamp_cross_n4
-let opamp_pm_n4 = 180 + opamp_lag_n4
+let opamp_pm_n4 = 180 + opamp_lag_n4 - 360 * floor((opamp_lag_n4 + 360) / 360)
 echo "opamp_pm_n4 = $&opamp_pm_n4"
 echo "opamp_gain_n4 = $&opamp_gain_n4"
 
@@ -209,7 +209,7 @@ let cm1 = db(c1)
 let cp1 = 180 / pi * cph(c1)
 meas ac cm_cross_n1 when cm1 = 0
 meas ac cm_lag_n1 find cp1 at = cm_cross_n1
-let cm_pm_n1 = 180 + cm_lag_n1
+let cm_pm_n1 = 180 + cm_lag_n1 - 360 * floor((cm_lag_n1 + 360) / 360)
 echo "cm_pm_n1 = $&cm_pm_n1"
 let ci2 = i(vc2) / (1 - i(vc2))
 let c2 = (ac2.cv2 * ci2 - 1) / (ac2.cv2 + ci2 + 2)
@@ -217,7 +217,7 @@ let cm2 = db(c2)
 let cp2 = 180 / pi * cph(c2)
 meas ac cm_cross_n2 when cm2 = 0
 meas ac cm_lag_n2 find cp2 at = cm_cross_n2
-let cm_pm_n2 = 180 + cm_lag_n2
+let cm_pm_n2 = 180 + cm_lag_n2 - 360 * floor((cm_lag_n2 + 360) / 360)
 echo "cm_pm_n2 = $&cm_pm_n2"
 let ci3 = i(vc3) / (1 - i(vc3))
 let c3 = (ac2.cv3 * ci3 - 1) / (ac2.cv3 + ci3 + 2)
@@ -225,7 +225,7 @@ let cm3 = db(c3)
 let cp3 = 180 / pi * cph(c3)
 meas ac cm_cross_n3 when cm3 = 0
 meas ac cm_lag_n3 find cp3 at = cm_cross_n3
-let cm_pm_n3 = 180 + cm_lag_n3
+let cm_pm_n3 = 180 + cm_lag_n3 - 360 * floor((cm_lag_n3 + 360) / 360)
 echo "cm_pm_n3 = $&cm_pm_n3"
 let ci4 = i(vc4) / (1 - i(vc4))
 let c4 = (ac2.cv4 * ci4 - 1) / (ac2.cv4 + ci4 + 2)
@@ -233,7 +233,7 @@ let cm4 = db(c4)
 let cp4 = 180 / pi * cph(c4)
 meas ac cm_cross_n4 when cm4 = 0
 meas ac cm_lag_n4 find cp4 at = cm_cross_n4
-let cm_pm_n4 = 180 + cm_lag_n4
+let cm_pm_n4 = 180 + cm_lag_n4 - 360 * floor((cm_lag_n4 + 360) / 360)
 echo "cm_pm_n4 = $&cm_pm_n4"
 
 * gnd1 loops, voltage then current injection
@@ -265,7 +265,7 @@ let gm1 = db(g1)
 let gp1 = 180 / pi * cph(g1)
 meas ac gnd1_cross_n1 when gm1 = 0
 meas ac gnd1_lag_n1 find gp1 at = gnd1_cross_n1
-let gnd1_pm_n1 = 180 + gnd1_lag_n1
+let gnd1_pm_n1 = 180 + gnd1_lag_n1 - 360 * floor((gnd1_lag_n1 + 360) / 360)
 echo "gnd1_pm_n1 = $&gnd1_pm_n1"
 let gi2 = i(vg2) / (1 - i(vg2))
 let g2 = (ac4.gv2 * gi2 - 1) / (ac4.gv2 + gi2 + 2)
@@ -273,7 +273,7 @@ let gm2 = db(g2)
 let gp2 = 180 / pi * cph(g2)
 meas ac gnd1_cross_n2 when gm2 = 0
 meas ac gnd1_lag_n2 find gp2 at = gnd1_cross_n2
-let gnd1_pm_n2 = 180 + gnd1_lag_n2
+let gnd1_pm_n2 = 180 + gnd1_lag_n2 - 360 * floor((gnd1_lag_n2 + 360) / 360)
 echo "gnd1_pm_n2 = $&gnd1_pm_n2"
 let gi3 = i(vg3) / (1 - i(vg3))
 let g3 = (ac4.gv3 * gi3 - 1) / (ac4.gv3 + gi3 + 2)
@@ -281,7 +281,7 @@ let gm3 = db(g3)
 let gp3 = 180 / pi * cph(g3)
 meas ac gnd1_cross_n3 when gm3 = 0
 meas ac gnd1_lag_n3 find gp3 at = gnd1_cross_n3
-let gnd1_pm_n3 = 180 + gnd1_lag_n3
+let gnd1_pm_n3 = 180 + gnd1_lag_n3 - 360 * floor((gnd1_lag_n3 + 360) / 360)
 echo "gnd1_pm_n3 = $&gnd1_pm_n3"
 let gi4 = i(vg4) / (1 - i(vg4))
 let g4 = (ac4.gv4 * gi4 - 1) / (ac4.gv4 + gi4 + 2)
@@ -289,10 +289,12 @@ let gm4 = db(g4)
 let gp4 = 180 / pi * cph(g4)
 meas ac gnd1_cross_n4 when gm4 = 0
 meas ac gnd1_lag_n4 find gp4 at = gnd1_cross_n4
-let gnd1_pm_n4 = 180 + gnd1_lag_n4
+let gnd1_pm_n4 = 180 + gnd1_lag_n4 - 360 * floor((gnd1_lag_n4 + 360) / 360)
 echo "gnd1_pm_n4 = $&gnd1_pm_n4"
 
-* worst of the networks; loop gain from the amplify networks n1 and n3
+* worst of the networks; loop gain from the amplify networks n1 and n3.
+* Each margin is 180 degrees plus the phase at crossover, the phase taken
+* within one turn of zero, since cph can start a turn away.
 let margins = vector(4)
 let margins[0] = ac1.opamp_pm_n1
 let margins[1] = ac1.opamp_pm_n2

@@ -19,14 +19,14 @@ set vgnd1 $env(SIGNOFF_VGND1)
 # SINE_CONVERSIONS shortens the run for a quick look; sign-off uses 128.
 set conversions [expr {[info exists env(SINE_CONVERSIONS)] ? $env(SINE_CONVERSIONS) : 128}]
 set period   125e-9
-set skip     8
+set skip     4
 set latency  5
 set hold     1e-9
 set cycles   [expr {$conversions == 128 ? 61 : 7}]
 set frequency [expr {double($cycles) / ($conversions * $period)}]
 set amplitude [expr {pow(10.0, -1.0 / 20.0) * $vdd / 2.0}]
 set phase    0.3
-set stop     [expr {($skip + $conversions + $latency + 2) * $period}]
+set stop     [expr {($skip + $conversions + $latency + 1) * $period}]
 
 # ------------------------------------------------------------ correction ---
 
@@ -89,7 +89,10 @@ aout [d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] to_analog
 bcode code 0 v = v(c0) + 2 * v(c1) + 4 * v(c2) + 8 * v(c3) + 16 * v(c4) + 32 * v(c5)
 + + 64 * v(c6) + 128 * v(c7) + 256 * v(c8) + 512 * v(c9)
 
-.option klu
+* Device bypass skips re-evaluating a transistor whose terminals have not
+* moved, which the 128-conversion run needs to fit its time.  The residue
+* and CM figures come from benches that run without it.
+.option klu bypass = 1
 .control
 set num_threads = 1
 set wr_singlescale

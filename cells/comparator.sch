@@ -205,3 +205,10 @@ C {lab_pin.sym} 1620 840 0 1 {name=l89 lab=n_qb}
 C {lab_pin.sym} 1580 870 0 0 {name=l90 lab=q}
 C {lab_pin.sym} 1620 900 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 1620 870 0 1 {name=l92 lab=vss}
+T {12 um tail, 1.7 ns decision at ss 0 C} 40 -200 0 0 0.2 0.2 {}
+T {short PMOS inputs work near gnd1} 40 -40 0 0 0.2 0.2 {}
+T {3 um cross pair regenerates fast} 440 -200 0 0 0.2 0.2 {}
+T {half width, pulls low} 440 120 0 0 0.2 0.2 {}
+T {minimum reset switches} 840 -200 0 0 0.2 0.2 {}
+T {small output inverters} 1240 -200 0 0 0.2 0.2 {}
+T {SR latch holds the decision} 1640 -200 0 0 0.2 0.2 {}

@@ -683,3 +683,8 @@ C {lab_pin.sym} 3020 200 0 1 {name=l317 lab=t_lo}
 C {lab_pin.sym} 2980 230 0 0 {name=l318 lab=lo_qb}
 C {lab_pin.sym} 3020 260 0 1 {name=l319 lab=vss}
 C {lab_pin.sym} 3020 230 0 1 {name=l320 lab=vss}
+T {final inverter drives both S3 gates} 40 120 0 0 0.2 0.2 {}
+T {drives both comparator clocks} 40 440 0 0 0.2 0.2 {}
+T {final inverter drives both S4 gates} 340 -200 0 0 0.2 0.2 {}
+T {final inverter drives both S5 gates} 340 440 0 0 0.2 0.2 {}
+T {minimum size, light load} 640 -200 0 0 0.2 0.2 {}

@@ -1,0 +1,133 @@
+# potlowrail
+
+potlowrail is a 10-bit pipeline analog-to-digital converter for the baseband
+receive path of a sub-GHz radio, on SKY130 at transistor level. It runs at
+8 MS/s, or at 2 MS/s with its amplifier biases at a quarter, from one 1.5 V
+core rail (1.4 to 1.6 V, 0 to 85 C). Because a switch at mid-supply does not
+conduct on this rail, every stage uses opamp-reset switching: each switch ties
+to ground or to the supply, and the previous opamp resets its own output to a
+0.2 V level (gnd1) instead of being switched off. The input is differential
+and full scale is VDD/2 peak-to-peak per side, since the reference charge
+comes from the rails.
+
+## 1. Block diagram
+
+Eight identical fully differential 1.5-bit stages feed a 2-bit flash back end,
+and `adc_correct` aligns their decisions and adds them with 1.5-bit
+redundancy.
+
+```
+ vinp/vinn (driver tracks while trk is high, holds vgnd1 while it is low)
+     |
+     v
+ [stage 1]-->[stage 2]--> ... -->[stage 8]-->[back end, 2 b]
+     | t1[1:0]   | t2              | t8          | t9[2:0]
+     +-----------+------- ... -----+-------------+--> [adc_correct] --> data[9:0]
+ clk ----> [clockgen] --> phases Aa, A, Ba, B to every stage and the back end, trk out
+ ibias, narrow --> [bias] --> one reference current per stage    vgnd1 --> [gnd1_buffer] per stage
+```
+
+Each stage holds an mdac (Cs = 1.2 pF, Cf = 0.6 pF and a split reference
+pair of 0.6 pF and 0.45 pF per side on cap_mim_m3_1, with all switches), a
+two-stage Miller opamp with a folded-cascode PMOS-input first stage, a
+common-mode amplifier that senses through a res_high_po divider, a
+flipped-voltage-follower gnd1 buffer, two dynamic comparators behind
+capacitive threshold networks, and its local logic.
+
+## 2. Results
+
+The figures below come from ngspice on the schematic netlists (no layout has
+been drawn yet), through `signoff run signoff/adc.toml` or `signoff sim` as
+named. RESULTS_TABLE
+
+## 3. Ports
+
+The top-level `adc` subcircuit (spice/adc.spice) has the ports in the
+following table.
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.4 to 1.6 V | Analog and switch supply |
+| vinp, vinn | in | VDD/2 +- VDD/4 per side while trk is high, vgnd1 while low | Input from an opamp-reset driver |
+| clk | in | CMOS, 50 % duty | 8 MHz, or 2 MHz when narrow is high |
+| narrow | in | CMOS | High selects 2 MS/s and quarter bias |
+| ibias | in | 10 uA into the pin | Reference current |
+| vgnd1 | in | 0.2 V, sinks at most 50 uA | gnd1 reference |
+| trk | out | CMOS | High while the input must track |
+| t1_1 .. t8_0 | out | CMOS | Stage decisions: tK_1 above +VDD/8, tK_0 above -VDD/8 |
+| t9_2 .. t9_0 | out | CMOS | Back-end decisions above +VDD/4, 0 and -VDD/4 |
+
+`adc_correct` (rtl/adc_correct.sv) takes clk, rst_n (synchronous, active
+low) and raw[18:0] = {t9_2, t9_1, t9_0, t8_1, t8_0, ..., t1_1, t1_0}, and
+gives data[9:0] = sum over k of (tK_1 + tK_0) 2^(9-k) plus the three back-end
+bits. The sum spans exactly 0 to 1023, and an input beyond full scale
+saturates there. Odd stages and the back end are captured on the rising
+clock edge and even stages on the falling edge. Data is valid 5 rising edges
+after the falling clk edge at which stage one sampled.
+
+## 4. Operation
+
+Odd stages and the back end sample while clk is high (phase A) and amplify
+while it is low (phase B); even stages do the reverse. Within each phase the
+advanced phase (Aa, Ba) closes the sampling and summing-node switches, and
+the delayed phase (A, B) rises about 8 ns later, once the comparators have
+decided and the reference pair is steered, and resets the opamp output onto
+its own input. The levels follow from VDD and gnd1 as given in the following
+table.
+
+| Quantity | Value at 1.5 V | Rule |
+|---|---|---|
+| Full scale, differential | +-0.75 V | +-VDD/2 |
+| LSB | 1.465 mV | VDD/1024 |
+| Output CM while amplifying | 0.75 V | VDD/2 |
+| Output CM while resetting | 0.2 V | gnd1 |
+| Stage thresholds | +-0.1875 V | +-VDD/8, from C2/C1 = 1/8 to the rails |
+| Back-end thresholds | -0.375, 0, +0.375 V | C2/C1 = 1/4 |
+
+Each stage inverts its residue, so spice/adc.spice crosses each stage's
+outputs into the next stage's inputs.
+
+## 5. Verification
+
+Each bench is a plain ngspice deck in benches/, except the sine bench, which
+is a Tcl command that writes its deck from the sign-off header and netlist
+and runs `adc_correct` in Icarus through ngspice's d_cosim. Measurement
+scripts are Tcl in measure/, each tested on synthetic waveforms with a known
+answer in tests/. Every bench feeds its signals and clock through a source
+impedance with real edges and derives its levels from `{vdd}` and
+`{vgnd1}`. The benches and their measured CPU time per run at tt are listed
+in the following table. CPU_TABLE
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the input-referred noise is an estimate: the opamp term is the
+differential output noise of .noise in the amplify network integrated from
+1 kHz to 10 GHz, and the S3 and S5 kT/C terms use the capacitor unit read at
+the corner.
+
+Design-review findings and their tests are in doc/design_review.rst, and
+each design failure met is in doc/failures.rst.
+
+## 6. Set-up
+
+On a fresh machine of the project's kind (SKY130 under `$PDK_ROOT`, with
+ngspice, xschem, Icarus and signoff on the path), the first command below
+runs the converter on a 16-conversion sine at typical in a few minutes and
+prints its codes against the input held on stage one's Cs. The second runs
+the measurement and logic tests.
+
+```
+apt-get update && apt-get install -y make tcl && make sim
+apt-get update && apt-get install -y make tcl && make test
+```
+
+`.ci/run` installs what it uses, runs `make test` and then
+`signoff run signoff/adc.toml`.
+
+## 7. Sign-off
+
+The project needs `signoff`, the sign-off tool installed on this machine
+kind, which judges every row of the specification from the benches. Only a
+run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed, with its reason, in signoff/pending, which
+CI prints. The limits are copied unchanged from the locked limits file into
+signoff/adc.limits.toml.
