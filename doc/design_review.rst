@@ -31,10 +31,12 @@ schematic at the corner named, through ``signoff sim``.
        and vgnd1/4 while resetting, chosen by NMOS switches on the stage's
        delayed sample phase. S5 closes each output onto its own input.
      - ``make cmsweep`` (bench ``cmsweep`` at ss_cold and ff_cold: one zero
-       of the restoring current in each wiring, tail Vds printed). The
-       ``residue`` bench prints ``reset_cm_error_mv``,
-       ``amplify_cm_error_mv`` and ``cmc_rail_margin_v``. The quarter-phase
-       CM target of 10 mV is not met (45 mV at tt); see doc/failures.rst.
+       of the restoring current in each wiring, cmamp tail Vds at least
+       0.198 V). The ``residue`` bench prints ``reset_cm_error_mv`` (5 to
+       26 mV over the corners against 20 mV), ``amplify_cm_error_mv`` (35
+       to 114 mV against 10 mV) and ``cmc_rail_margin_v`` (0.53 V or more).
+       The CM aims are not met; see doc/failures.rst. Narrow mode is not
+       run by this bench.
    * - R2
      - The loop bench saw only the amplify network, had no DC point and no
        reset loop at beta = 1.
@@ -84,7 +86,9 @@ schematic at the corner named, through ``signoff sim``.
      - The CI run did not fit its time.
      - blocking
      - The sine bench has ``minutes = 90``; benches use a 1 ns maximum step.
-     - The README's table of CPU minutes per run, read from the logs.
+     - The README's table of minutes per run. The sine run does not fit
+       its 90 minutes (about 155 needed), so the CI run spends its limit
+       there; see doc/failures.rst.
    * - R9
      - The settling budget treated the amplify loop as one pole.
      - serious

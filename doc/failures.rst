@@ -91,3 +91,38 @@ tt against the 10 mV aim of the review. The CM loop slews 0.55 V through the
 Miller capacitors and its load on about 220 uA per side and overshoots. It
 is within 10 mV by the end of the phase. A class-AB output stage or more
 output current is the likely fix; it is left open.
+
+10. Sine run past its time limit
+--------------------------------
+
+The 128-conversion sine run with ``adc_correct`` in ngspice's d_cosim does
+not finish within its 90 minutes. On the loaded 8-core machine, 1 us of the
+whole converter took 196 s without the co-simulation and 550 s with it
+(2175 against 6134 time points, 338 against 1528 rejected), so the run of
+17.25 us needs about 155 minutes. Three attempts are recorded. A transient
+step argument of 1 ns instead of 0.1 ns cut the time points fivefold (item
+7). Device bypass inside the sine deck cut the matrix load time but not the
+co-simulation's share. Holding every stage decision in the bench so that
+the bridges see all bits change at one instant per half period made no
+difference (530 s for the same microsecond), so the extra time points do
+not come from the decision bits. The cause inside the co-simulation is not
+found yet, and the sine rows stay pending.
+
+11. Device bypass moving the residue figures
+--------------------------------------------
+
+With ngspice's device bypass on for every bench, the residue bench at tt
+read a reset CM error of 41 mV instead of 16 mV, an amplify CM error of
+174 mV instead of 45 mV and a reset error of 0.62 mV instead of 0.02 mV, and
+the residue error at ff_cold read 0.86 mV instead of 1.73 mV. Bypass was
+dropped from the shared options; only the sine deck keeps it.
+
+12. Residue error at ff_cold and ss_hot
+---------------------------------------
+
+The residue error is 1.73 mV at ff_cold and 1.06 mV at ss_hot against the
+1 mV row, and 0.31 mV at tt. It has the same size and opposite sign at plus
+and minus three quarters of full scale, and the zero-input offset is below
+0.02 mV, so the reference packet or the amplify settling falls short at
+those corners rather than the opamp's DC gain, which is 65 dB or more. The
+row stays pending.

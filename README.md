@@ -38,7 +38,38 @@ capacitive threshold networks, and its local logic.
 
 The figures below come from ngspice on the schematic netlists (no layout has
 been drawn yet), through `signoff run signoff/adc.toml` or `signoff sim` as
-named. RESULTS_TABLE
+named. The results are those of the
+CI run of `signoff run signoff/adc.toml` on 8 cores (schematic netlists, all
+four corners, both speeds where a row asks for them), except where another
+run is named. The worst value over the corners is given in the following
+table.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Stage-one residue error at 3/4 full scale | at most 1 mV | 1.73 mV | ff_cold | missed (0.31 mV at tt, 0.87 mV at ss_cold, 1.06 mV at ss_hot) |
+| Input-referred noise, .noise and kT/C estimate, 85 C | at most 200 uV | 250 uV | ff_cold, fast | missed in both speeds |
+| Opamp phase margin, worst of four networks | at least 55 deg | 59.5 deg | ss_cold, fast | met |
+| Opamp DC loop gain, amplify networks | at least 60 dB | 65.4 dB | ff_cold, narrow | met |
+| Common-mode loop phase margin | at least 50 deg | 57.4 deg | ff_cold, narrow | met |
+| gnd1 buffer loop phase margin | at least 50 deg | 52.7 deg | ss_cold, narrow | met |
+| Start-up, cycles to every stage CM within 100 mV | at most 8 | 1 | every corner, both runs | met |
+| Sine error at typical, 128 conversions | at most 2 LSB rms | not measured | tt | the run does not finish in its 90 minutes |
+| Sine error at every corner | at most 3 LSB rms | not measured | all | as above |
+| Stage-eight output CM from VDD/2 | at most 100 mV | not measured | all | as above |
+| Codes against the applied sine, one delay fitted (own row) | at most 3 LSB rms | not measured | all | as above |
+| Power at 8 MS/s | at most 26 mW | 18.0 mW | tt | met |
+| Power at 2 MS/s | at most 7 mW | 4.65 mW | tt | met |
+| Model rows and model agreement | | | | the model is not built yet |
+| Logic bench, reset test and flow rows | | | | not built yet |
+
+The sine bench converts correctly on transistors. Its 16-conversion run at tt
+(`SINE_CONVERSIONS=16 signoff sim signoff/adc.toml sine --corner tt`, before
+device bypass was added to the sine deck) read 0.31 LSB rms against the
+voltage held on stage one's Cs, 0.26 LSB rms against the applied sine with a
+0.69 ns delay fitted, and 8.0 mV of stage-eight CM error. The full
+128-conversion run needs about 9 CPU minutes per simulated microsecond with
+`adc_correct` in d_cosim, 2.8 times the same run without the co-simulation,
+so it does not finish within its 90 minutes; see doc/failures.rst.
 
 ## 3. Ports
 
@@ -96,7 +127,23 @@ scripts are Tcl in measure/, each tested on synthetic waveforms with a known
 answer in tests/. Every bench feeds its signals and clock through a source
 impedance with real edges and derives its levels from `{vdd}` and
 `{vgnd1}`. The benches and their measured CPU time per run at tt are listed
-in the following table. CPU_TABLE
+in the following table. The times are the wall-clock
+minutes of each single-threaded ngspice run during the CI run on 8 cores,
+taken from the file times of its run folder, so they are close to CPU minutes
+on a loaded machine.
+
+| Bench | Circuit | Runs at tt | Minutes per run at tt |
+|---|---|---|---|
+| residue | stage one and two, clock generator, bias, driver, 11 cycles | 1 | 1.1 |
+| loop | four opened stage networks with their loads, .op and five .ac | 2 (both speeds) | 12 |
+| noise | stage one in amplification, .op, .ac and .noise | 2 | under 1 |
+| startup | whole converter, supply ramp and held-output start | 2 | 7.6 fast, 7.0 narrow |
+| power | whole converter, 12 cycles | 2 | 8.3 fast, 27 narrow |
+| sine | whole converter with adc_correct in d_cosim, 138 cycles | 1 | past its 90-minute limit |
+| cmsweep | opamp and cmamp, DC sweep (make cmsweep only) | 0 | under 1 |
+
+The whole CI run took about 115 minutes, most of it the four sine runs
+waiting out their limit.
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the input-referred noise is an estimate: the opamp term is the
