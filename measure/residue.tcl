@@ -48,15 +48,7 @@ proc residue::measure {table vdd vgnd1 {warmup 2} {hold 1e-9}} {
     set resets [residue::after $resets $begin]
 
     # Input held on Cs, read once S3 is open
-    set later {}
-    foreach instant $instants { lappend later [expr {$instant + $hold}] }
-    set held {}
-    foreach vinp [wave::sample $times [wave::column $table vinp] $later] \
-            topp [wave::sample $times [wave::column $table topp] $later] \
-            vinn [wave::sample $times [wave::column $table vinn] $later] \
-            topn [wave::sample $times [wave::column $table topn] $later] {
-        lappend held [expr {($vinp - $topp) - ($vinn - $topn)}]
-    }
+    set held [wave::held $table $instants $hold]
 
     # Residue at the end of amplification, when stage two samples
     set conversions {}

@@ -18,16 +18,7 @@ proc sine::rms {values} {
 proc sine::held {table vdd hold {edge fall}} {
     set times [wave::column $table time]
     set instants [wave::crossings $times [wave::column $table s3] [expr {$vdd / 2.0}] $edge]
-    set later {}
-    foreach instant $instants { lappend later [expr {$instant + $hold}] }
-    set held {}
-    foreach vinp [wave::sample $times [wave::column $table vinp] $later] \
-            topp [wave::sample $times [wave::column $table topp] $later] \
-            vinn [wave::sample $times [wave::column $table vinn] $later] \
-            topn [wave::sample $times [wave::column $table topn] $later] {
-        lappend held [expr {($vinp - $topp) - ($vinn - $topn)}]
-    }
-    return [list $instants $held]
+    return [list $instants [wave::held $table $instants $hold]]
 }
 
 # Code of the conversion sampled at each instant: the code column half a

@@ -92,3 +92,19 @@ proc wave::sample {times values at} {
     }
     return $result
 }
+
+# Differential voltage across stage one's Cs pair, (vinp - topp) - (vinn -
+# topn), read hold seconds after each instant, once S3 is surely open.
+proc wave::held {table instants hold} {
+    set times [wave::column $table time]
+    set later {}
+    foreach instant $instants { lappend later [expr {$instant + $hold}] }
+    set held {}
+    foreach vinp [wave::sample $times [wave::column $table vinp] $later] \
+            topp [wave::sample $times [wave::column $table topp] $later] \
+            vinn [wave::sample $times [wave::column $table vinn] $later] \
+            topn [wave::sample $times [wave::column $table topn] $later] {
+        lappend held [expr {($vinp - $topp) - ($vinn - $topn)}]
+    }
+    return $held
+}
