@@ -135,14 +135,14 @@ on a loaded machine.
 | Bench | Circuit | Runs at tt | Minutes per run at tt |
 |---|---|---|---|
 | residue | stage one and two, clock generator, bias, driver, 11 cycles | 1 | 1.1 |
-| loop | four opened stage networks with their loads, .op and five .ac | 2 (both speeds) | 12 |
+| loop | four opened stage networks with their loads, .op and five .ac | 2 (both speeds) | 12 (7.5 at ss_hot after source stepping was made the first method) |
 | noise | stage one in amplification, .op, .ac and .noise | 2 | under 1 |
 | startup | whole converter, supply ramp and held-output start | 2 | 7.6 fast, 7.0 narrow |
 | power | whole converter, 12 cycles | 2 | 8.3 fast, 27 narrow |
 | sine | whole converter with adc_correct in d_cosim, 138 cycles | 1 | past its 90-minute limit |
 | cmsweep | opamp and cmamp, DC sweep (make cmsweep only) | 0 | under 1 |
 
-The whole CI run took about 115 minutes, most of it the four sine runs
+The whole CI run took 111 minutes, most of it the four sine runs
 waiting out their limit.
 
 ngspice has no periodic noise analysis and its devices are silent in a
