@@ -43,7 +43,7 @@ proc residue::measure {table vdd vgnd1 {warmup 2} {hold 1e-9}} {
     }
     set begin [lindex $instants $warmup]
     set instants [lrange $instants $warmup end]
-    set ends [residue::after [wave::crossings $times [wave::column $table s3next] $half fall] $begin]
+    set ends [residue::after $ends $begin]
     set starts [residue::after $starts $begin]
     set resets [residue::after $resets $begin]
 
