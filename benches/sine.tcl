@@ -28,16 +28,6 @@ set amplitude [expr {pow(10.0, -1.0 / 20.0) * $vdd / 2.0}]
 set phase    0.3
 set stop     [expr {($skip + $conversions + $latency + 1) * $period}]
 
-# ------------------------------------------------------------ correction ---
-
-# adc_correct runs in Icarus next to the transistors.  ngspice lowercases
-# the path in sim_args, so the image is named relative to the run folder.
-if {[catch {exec iverilog -g2012 -o [file join $dir cosim_top.vvp] \
-        [file join $root rtl adc_correct.sv] [file join $root tests rtl cosim_top.sv] 2>@1} message]} {
-    puts stderr "sine: iverilog failed: $message"
-    exit 1
-}
-
 # ------------------------------------------------------------------- deck ---
 
 set template {* sine conversion run
@@ -74,39 +64,29 @@ xadc vinp vinn clk narrow ibias vgnd1 trk
 + t1_1 t1_0 t2_1 t2_0 t3_1 t3_0 t4_1 t4_0 t5_1 t5_0 t6_1 t6_0 t7_1 t7_0 t8_1 t8_0
 + t9_2 t9_1 t9_0 vdd vss adc
 
-* adc_correct in Icarus: reset for two cycles, then codes on node code
-vreset reset 0 pwl(0 0 {2 * period} 0 {2 * period + 1n} {vdd})
-abridge [reset clk t9_2 t9_1 t9_0 t8_1 t8_0 t7_1 t7_0 t6_1 t6_0 t5_1 t5_0 t4_1 t4_0
-+ t3_1 t3_0 t2_1 t2_0 t1_1 t1_0] [reset_d clk_d r18 r17 r16 r15 r14 r13 r12 r11 r10 r9
-+ r8 r7 r6 r5 r4 r3 r2 r1 r0] to_digital
-.model to_digital adc_bridge(in_low = {vdd / 2 - 1e-4} in_high = {vdd / 2 + 1e-4}
-+ rise_delay = 1e-10 fall_delay = 1e-10)
-acorrect [reset_d clk_d r18 r17 r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0]
-+ [d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] correct
-.model correct d_cosim simulation = "ivlng" sim_args = ["cosim_top.vvp"]
-aout [d9 d8 d7 d6 d5 d4 d3 d2 d1 d0] [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] to_analog
-.model to_analog dac_bridge(out_low = 0 out_high = 1 t_rise = 1e-10 t_fall = 1e-10)
-bcode code 0 v = v(c0) + 2 * v(c1) + 4 * v(c2) + 8 * v(c3) + 16 * v(c4) + 32 * v(c5)
-+ + 64 * v(c6) + 128 * v(c7) + 256 * v(c8) + 512 * v(c9)
-
-* Device bypass skips re-evaluating a transistor whose terminals have not
-* moved, which the 128-conversion run needs to fit its time.  The residue
-* and CM figures come from benches that run without it.
-.option klu bypass = 1
+* The default sparse solver is kept: KLU needed twice its Newton
+* iterations on this circuit and ran slower.
 .control
 set num_threads = 1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(vinp) v(vinn) v(xadc.xs1.s3) v(xadc.xs1.xmdac.top_p) v(xadc.xs1.xmdac.top_n) v(xadc.o8p) v(xadc.o8n) v(code)
+save @PROBES@
 tran 1n @STOP@
-wrdata sine.txt v(clk) v(xadc.xs1.s3) v(vinp) v(vinn) v(xadc.xs1.xmdac.top_p) v(xadc.xs1.xmdac.top_n) v(code) v(xadc.o8p) v(xadc.o8n)
+wrdata sine.txt @PROBES@
 .endc
 .end
 }
+
+# Probes: column name, then vector
+set probes {clk v(clk) s3 v(xadc.xs1.s3) vinp v(vinp) vinn v(vinn)
+            topp v(xadc.xs1.xmdac.top_p) topn v(xadc.xs1.xmdac.top_n) o8p v(xadc.o8p) o8n v(xadc.o8n)}
+foreach name [sine::bit_names] { lappend probes $name v($name) }
+
 set deck [open [file join $dir sine.cir] w]
 puts $deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
     @ROOT@ $root @PERIOD@ $period @HALF@ [expr {$amplitude / 2.0}] @FREQUENCY@ $frequency \
-    @PHASE@ [expr {$phase * 180.0 / acos(-1.0)}] @STOP@ $stop] $template]
+    @PHASE@ [expr {$phase * 180.0 / acos(-1.0)}] @STOP@ $stop \
+    @PROBES@ [join [dict values $probes]]] $template]
 close $deck
 
 # -------------------------------------------------------------------- run ---
@@ -123,26 +103,33 @@ if {[regexp -line {^.*(Error|error:|singular|Timestep too small).*$} $log line]}
 
 # ---------------------------------------------------------------- measure ---
 
-set table [wave::read [file join $dir sine.txt]]
-set renamed {}
-foreach {from to} {time time v(clk) clk v(xadc.xs1.s3) s3 v(vinp) vinp v(vinn) vinn v(xadc.xs1.xmdac.top_p) topp
-                   v(xadc.xs1.xmdac.top_n) topn v(code) code v(xadc.o8p) o8p v(xadc.o8n) o8n} {
-    dict set renamed $to [wave::column $table $from]
-}
-set options [dict create vdd $vdd amplitude $amplitude frequency $frequency phase $phase \
-    latency $latency hold $hold skip $skip count $conversions edge fall]
-if {[catch {sine::measure $renamed $options} result]} {
-    puts stderr $result
+# adc_correct runs in Icarus after the transient on the decision bits
+# sampled at each clk edge.  It never acts on the analog circuit, and
+# co-simulating it cost 2.5 times the transient time.
+if {[catch {
+    set written [wave::read [file join $dir sine.txt]]
+    set table {}
+    dict for {name vector} $probes {
+        dict set table $name [wave::column $written $vector]
+    }
+    dict set table time [wave::column $written time]
+    set vectors [sine::vectors $table $vdd]
+    set codes [sine::replay $root $dir $vectors]
+    set options [dict create vdd $vdd amplitude $amplitude frequency $frequency phase $phase \
+        latency $latency hold $hold skip $skip count $conversions edge fall]
+    set result [sine::measure $table $codes $options]
+} message]} {
+    puts stderr $message
     exit 1
 }
 
-set codes [open [file join $dir codes.txt] w]
-puts $codes [format "%-12s %10s %6s %8s" time_us input_mv code error]
+set channel [open [file join $dir codes.txt] w]
+puts $channel [format "%-12s %10s %6s %8s" time_us input_mv code error]
 foreach row [dict get $result rows] {
     lassign $row instant input code error
-    puts $codes [format "%-12.5f %10.2f %6d %8.2f" [expr {$instant * 1e6}] [expr {$input * 1e3}] $code $error]
+    puts $channel [format "%-12.5f %10.2f %6d %8.2f" [expr {$instant * 1e6}] [expr {$input * 1e3}] $code $error]
 }
-close $codes
+close $channel
 
 puts [format "error_lsb = %.4f" [dict get $result error_lsb]]
 puts [format "source_error_lsb = %.4f" [dict get $result source_error_lsb]]

@@ -21,28 +21,108 @@ proc sine::held {table vdd hold {edge fall}} {
     return [list $instants [wave::held $table $instants $hold]]
 }
 
-# Code of the conversion sampled at each instant: the code column half a
-# clock period after the latency-th rising clk edge that follows it.
-proc sine::codes {table vdd instants latency} {
+# Decision bits in raw order, t9_2 first and t1_0 last
+proc sine::bit_names {} {
+    set names {t9_2 t9_1 t9_0}
+    for {set stage 8} {$stage >= 1} {incr stage -1} {
+        lappend names t${stage}_1 t${stage}_0
+    }
+    return $names
+}
+
+# One replay vector per clk edge: "clk rst_n raw", with every decision bit
+# sampled at the instant clk crosses VDD/2.  rst_n is low up to and including
+# the reset-th rising edge.  Once out of reset, a bit within a quarter of VDD
+# from mid-rail at an edge is an error, because its logic level there is not
+# defined.  Before that the stages are still starting and nothing is kept.
+proc sine::vectors {table vdd {reset 2}} {
     set times [wave::column $table time]
-    set rises [wave::crossings $times [wave::column $table clk] [expr {$vdd / 2.0}] rise]
-    if {[llength $rises] < 2} {
+    set clk [wave::column $table clk]
+    set level [expr {$vdd / 2.0}]
+    set edges {}
+    foreach instant [wave::crossings $times $clk $level rise] { lappend edges [list $instant 1] }
+    foreach instant [wave::crossings $times $clk $level fall] { lappend edges [list $instant 0] }
+    set edges [lsort -real -index 0 $edges]
+    if {[llength $edges] < 2} {
         error "sine: fewer than two clk edges"
     }
-    set half [expr {([lindex $rises end] - [lindex $rises 0]) / (2.0 * ([llength $rises] - 1))}]
+    set instants {}
+    foreach edge $edges { lappend instants [lindex $edge 0] }
+
+    set columns {}
+    foreach name [sine::bit_names] {
+        lappend columns [wave::sample $times [wave::column $table $name] $instants]
+    }
+
+    set lines {}
+    set rises 0
+    set index -1
+    foreach edge $edges {
+        lassign $edge instant rising
+        incr rises $rising
+        incr index
+        set running [expr {$rises > $reset}]
+        set bits ""
+        foreach name [sine::bit_names] column $columns {
+            set value [lindex $column $index]
+            if {$running && abs($value - $level) < $vdd / 4.0} {
+                error [format "sine: %s is %.3f V at the clk edge at %.3f ns" $name $value [expr {$instant * 1e9}]]
+            }
+            append bits [expr {$value > $level ? 1 : 0}]
+        }
+        lappend lines "$rising $running $bits"
+    }
+    return $lines
+}
+
+# adc_correct in Icarus on the vectors; returns data after each rising edge.
+proc sine::replay {root dir lines} {
+    set image [file join $dir correct_replay.vvp]
+    set vectors [file join $dir vectors.txt]
+    set codes [file join $dir edge_codes.txt]
+    set channel [open $vectors w]
+    puts $channel [join $lines \n]
+    close $channel
+    file delete $codes
+    exec iverilog -g2012 -Wall -o $image [file join $root rtl adc_correct.sv] \
+        [file join $root benches correct_replay.sv] 2>@1
+    exec vvp -n $image +vectors=$vectors +codes=$codes
+    set channel [open $codes r]
+    set text [read $channel]
+    close $channel
+    set result {}
+    foreach value [split [string trim $text] \n] {
+        if {![string is integer -strict $value] || $value < 0 || $value > 1023} {
+            error "sine: adc_correct gave '$value' in $codes"
+        }
+        lappend result $value
+    }
+    set expected 0
+    foreach line $lines { incr expected [lindex $line 0] }
+    if {[llength $result] != $expected} {
+        error "sine: adc_correct gave [llength $result] codes for $expected rising edges"
+    }
+    return $result
+}
+
+# Code of the conversion sampled at each instant: data after the
+# latency-th rising clk edge that follows it.  codes holds one value per
+# rising edge of the table, in order.
+proc sine::codes {table vdd codes instants latency} {
+    set times [wave::column $table time]
+    set rises [wave::crossings $times [wave::column $table clk] [expr {$vdd / 2.0}] rise]
+    if {[llength $rises] != [llength $codes]} {
+        error "sine: [llength $codes] codes for [llength $rises] rising clk edges"
+    }
     set at {}
     foreach instant $instants {
         set index [expr {[lsearch -real -bisect $rises $instant] + $latency}]
         if {$index >= [llength $rises]} {
             error "sine: the run ends before the code of the sample at $instant"
         }
-        lappend at [expr {[lindex $rises $index] + $half}]
+        lappend at [lindex $codes $index]
     }
-    set codes {}
-    foreach value [wave::sample $times [wave::column $table code] $at] {
-        lappend codes [expr {round($value)}]
-    }
-    return $codes
+    return $at
 }
 
 # Error in LSB of each code against a differential input voltage.
@@ -84,9 +164,10 @@ proc sine::cm_error {table vdd instants} {
     return $worst
 }
 
-# Whole measurement.  options: vdd amplitude frequency phase latency hold
-# skip count edge.  Returns a dict of figures and the per-conversion rows.
-proc sine::measure {table options} {
+# Whole measurement.  codes holds adc_correct's data after each rising clk
+# edge.  options: vdd amplitude frequency phase latency hold skip count edge.
+# Returns a dict of figures and the per-conversion rows.
+proc sine::measure {table codes options} {
     dict with options {}
     lassign [sine::held $table $vdd $hold $edge] instants held
     if {[llength $instants] < $skip + $count} {
@@ -95,7 +176,7 @@ proc sine::measure {table options} {
     set last [expr {$skip + $count - 1}]
     set instants [lrange $instants $skip $last]
     set held [lrange $held $skip $last]
-    set codes [sine::codes $table $vdd $instants $latency]
+    set codes [sine::codes $table $vdd $codes $instants $latency]
 
     # Peak input against -1 dBFS, within 1 %
     set peak 0.0

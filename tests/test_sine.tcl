@@ -31,7 +31,7 @@ proc synthetic {args} {
         lappend codes [expr {min(1023, max(0, $code))}]
     }
 
-    foreach name {time clk s3 vinp vinn topp topn code o8p o8n} { dict set table $name {} }
+    foreach name {time clk s3 vinp vinn topp topn o8p o8n} { dict set table $name {} }
     for {set row 0} {$row < $rows} {incr row} {
         set time [expr {$row * $step}]
         set cycle [expr {$row / $perPeriod}]
@@ -53,23 +53,28 @@ proc synthetic {args} {
             set topn [expr {$gnd1 - $input / 2.0 + $held / 2.0}]
         }
 
-        # Code of conversion k is shown from rising edge k + latency on
-        set index [expr {$cycle - $latency}]
-        set code [expr {$index >= 0 ? [lindex $codes $index] : 512}]
         set offset [lindex $cm [expr {$cycle % [llength $cm]}]]
-        foreach name {time clk s3 vinp vinn topp topn code} {
+        foreach name {time clk s3 vinp vinn topp topn} {
             dict lappend table $name [set $name]
         }
         dict lappend table o8p [expr {$vdd / 2.0 + $offset + 0.1}]
         dict lappend table o8n [expr {$vdd / 2.0 + $offset - 0.1}]
     }
-    return [list $table [dict create vdd $vdd amplitude $amplitude frequency $frequency \
+
+    # Data after each rising edge: clk rises at the start of every cycle but
+    # the first, and conversion k shows from the rise of cycle k + latency.
+    set edgeCodes {}
+    for {set cycle 1} {$cycle < $conversions + $latency + 2} {incr cycle} {
+        set index [expr {$cycle - $latency}]
+        lappend edgeCodes [expr {$index >= 0 ? [lindex $codes $index] : 512}]
+    }
+    return [list $table $edgeCodes [dict create vdd $vdd amplitude $amplitude frequency $frequency \
         phase $phase latency $latency hold 1e-9 skip 0 count $conversions edge fall]]
 }
 
 # Ideal converter with 0.4 ns aperture delay
-lassign [synthetic] table options
-set result [sine::measure $table $options]
+lassign [synthetic] table codes options
+set result [sine::measure $table $codes $options]
 check::below "ideal converter reads quantisation only" [dict get $result error_lsb] 0.3
 check::above "ideal converter is not read as zero" [dict get $result error_lsb] 0.2
 check::near  "peak input is -1 dBFS" [dict get $result peak_input_v] [expr {0.891 * 0.75}] 0.005
@@ -77,28 +82,29 @@ check::below "source error with a fitted delay is small" [dict get $result sourc
 check::near  "fitted delay is the aperture" [dict get $result source_delay_ns] -0.4 0.15
 
 # Half the gain and the wrong edge must fail the limit
-lassign [synthetic scale 0.5] table options
-check::above "half gain reads a large error" [dict get [sine::measure $table $options] error_lsb] 50
-lassign [synthetic] table options
+lassign [synthetic scale 0.5] table codes options
+check::above "half gain reads a large error" [dict get [sine::measure $table $codes $options] error_lsb] 50
+lassign [synthetic] table codes options
 dict set options edge rise
 check::fails "rising S3 edge is refused or reads large" {
-    set value [dict get [sine::measure $table $options] error_lsb]
+    set value [dict get [sine::measure $table $codes $options] error_lsb]
     if {$value > 3} { error "large error $value" }
 } "*"
 
 # Acquisition loss: 1 % low at the switch, invisible against Cs
-lassign [synthetic scale 0.99] table options
-set result [sine::measure $table $options]
+lassign [synthetic scale 0.99] table codes options
+set result [sine::measure $table $codes $options]
 check::above "1 % acquisition loss shows against the source" [dict get $result source_error_lsb] 2.0
 
 # Stage-eight common mode, worst of unequal offsets in both orders
-lassign [synthetic conversions 16 cycles 5 cm {0.010 -0.030}] table options
-check::near "stage-eight CM worst, small first" [dict get [sine::measure $table $options] stage8_cm_error_mv] 30 0.01
-lassign [synthetic conversions 16 cycles 5 cm {-0.030 0.010}] table options
-check::near "stage-eight CM worst, large first" [dict get [sine::measure $table $options] stage8_cm_error_mv] 30 0.01
+lassign [synthetic conversions 16 cycles 5 cm {0.010 -0.030}] table codes options
+check::near "stage-eight CM worst, small first" [dict get [sine::measure $table $codes $options] stage8_cm_error_mv] 30 0.01
+lassign [synthetic conversions 16 cycles 5 cm {-0.030 0.010}] table codes options
+check::near "stage-eight CM worst, large first" [dict get [sine::measure $table $codes $options] stage8_cm_error_mv] 30 0.01
 
 # Missing column and short run
-lassign [synthetic conversions 16 cycles 5] table options
-check::fails "missing code column fails" {sine::measure [dict remove $table code] $options} "*no column 'code'*"
+lassign [synthetic conversions 16 cycles 5] table codes options
+check::fails "missing clk column fails" {sine::measure [dict remove $table clk] $codes $options} "*no column 'clk'*"
+check::fails "one code short fails" {sine::measure $table [lrange $codes 1 end] $options} "*codes for*rising clk edges*"
 dict set options count 40
-check::fails "too few samples fails" {sine::measure $table $options} "*samples, needed*"
+check::fails "too few samples fails" {sine::measure $table $codes $options} "*samples, needed*"
