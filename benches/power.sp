@@ -40,7 +40,7 @@ xadc vinp vinn clk narrow ibias vgnd1 trk
 .meas tran supply_a avg i(vdd) from={4 * period} to={12 * period}
 .meas tran power_mw param = '-supply_a * vdd * 1e3'
 
-.option klu
+* Default sparse solver: KLU took 3.6 times as long on the narrow run.
 .save i(vdd)
 .tran {period / 125} {12 * period}
 .end
