@@ -85,10 +85,10 @@ schematic at the corner named, through ``signoff sim``.
    * - R8
      - The CI run did not fit its time.
      - blocking
-     - The sine bench has ``minutes = 90``; benches use a 1 ns maximum step.
-     - The README's table of minutes per run. The sine run does not fit
-       its 90 minutes (about 155 needed), so the CI run spends its limit
-       there; see doc/failures.rst.
+     - The sine bench has ``minutes = 70`` and runs ``adc_correct`` in
+       Icarus after the transient; benches use a 1 ns maximum step.
+     - The README's table of minutes per run, from one timed CI run on a
+       clean clone.
    * - R9
      - The settling budget treated the amplify loop as one pole.
      - serious
@@ -150,3 +150,53 @@ A second reading of the plan raised four cases, entered below.
        stage output and opamp input held at vdd and then released.
      - ``startup`` bench, figure ``cycles_held``; ``cycles`` is the worse
        of the two runs.
+
+3. Findings of the review of the changes
+----------------------------------------
+
+The changes after the first landing (``adc_correct`` out of the transistor
+transient, stage one's core as one drawn cell, the noise and CPU budgets
+redone from measured figures) were read again by a reviewer who had no part
+in them. The findings are entered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R12
+     - Benches probe nets inside stage_core by their schematic paths, which
+       an extracted cell would not keep.
+     - blocking
+     - Every probed net inside stage_core is to be a port of it.
+     - Comes with the layout of stage_core; not built.
+   * - R13
+     - A larger Cs or a larger Cc alone cannot bring the opamp noise term
+       to its budget.
+     - serious
+     - Cc of about 4 pF and a lower excess factor, found from a .noise
+       breakdown by device.
+     - Comes with the corners work; the row stays pending.
+   * - R14
+     - Narrow-mode runs cost about three times a fast one per cycle.
+     - serious
+     - The narrow power run is shortened and each bench has its own
+       minutes. The narrow sine is to have 8 conversions.
+     - The README's table of minutes per run. The narrow sine is not built
+       yet and is on the pending list.
+   * - R15
+     - The 17.25 us sine run takes about 49 minutes.
+     - serious
+     - ``minutes = 70`` for the sine bench. The whole CI run is held to 90
+       minutes, and the 30-minute aim is recorded as not met.
+     - One timed CI run on a clean clone, each run's time in the README.
+   * - R16
+     - A configuration of kind analog that lists stage_core alone cannot
+       find its leaves for LVS.
+     - minor
+     - That configuration is to list the four leaves.
+     - Comes with the layout of stage_core; not built.

@@ -95,18 +95,21 @@ output current is the likely fix; it is left open.
 10. Sine run past its time limit
 --------------------------------
 
-The 128-conversion sine run with ``adc_correct`` in ngspice's d_cosim does
+The 128-conversion sine run with ``adc_correct`` in ngspice's d_cosim did
 not finish within its 90 minutes. On the loaded 8-core machine, 1 us of the
 whole converter took 196 s without the co-simulation and 550 s with it
 (2175 against 6134 time points, 338 against 1528 rejected), so the run of
-17.25 us needs about 155 minutes. Three attempts are recorded. A transient
-step argument of 1 ns instead of 0.1 ns cut the time points fivefold (item
-7). Device bypass inside the sine deck cut the matrix load time but not the
-co-simulation's share. Holding every stage decision in the bench so that
-the bridges see all bits change at one instant per half period made no
-difference (530 s for the same microsecond), so the extra time points do
-not come from the decision bits. The cause inside the co-simulation is not
-found yet, and the sine rows stay pending.
+17.25 us needed about 155 minutes. A transient step argument of 1 ns instead
+of 0.1 ns (item 7), device bypass in the sine deck, and holding every stage
+decision in the bench so that the bridges saw all bits change at one
+instant per half period did not bring it within the limit. Every bridged
+edge forces the analog solver back, whatever the bits do.
+
+``adc_correct`` never acts on the analog circuit, so it now runs in Icarus
+after the transient. The sine bench records the 19 decision bits, samples
+each at every clk crossing of VDD/2, and replays those vectors into the
+same RTL (benches/correct_replay.sv), which gives the codes cycle for cycle.
+A 16-conversion run at tt read 0.31 LSB rms, as with the co-simulation.
 
 11. Device bypass moving the residue figures
 --------------------------------------------
@@ -115,7 +118,10 @@ With ngspice's device bypass on for every bench, the residue bench at tt
 read a reset CM error of 41 mV instead of 16 mV, an amplify CM error of
 174 mV instead of 45 mV and a reset error of 0.62 mV instead of 0.02 mV, and
 the residue error at ff_cold read 0.86 mV instead of 1.73 mV. Bypass was
-dropped from the shared options; only the sine deck keeps it.
+dropped from the shared options. The sine deck kept it until the run was
+measured again with the default sparse solver: on 1.5 us of the converter
+at tt, bypass with the sparse solver settled in a false operating point
+drawing 430 mA, so no deck uses bypass now.
 
 12. Residue error at ff_cold and ss_hot
 ---------------------------------------
@@ -126,3 +132,17 @@ and minus three quarters of full scale, and the zero-input offset is below
 0.02 mV, so the reference packet or the amplify settling falls short at
 those corners rather than the opamp's DC gain, which is 65 dB or more. The
 row stays pending.
+
+13. Sparse solver against KLU
+-----------------------------
+
+Each converter bench had ``.option klu``. On 1.5 us of the sine deck at tt,
+KLU took 28,873 transient Newton iterations where the default sparse solver
+took 14,179, and 256 s against 235 s, so the sine deck uses the default
+solver. The residue bench, with two stages, gave the same figures to
+0.001 mV with both solvers and ran in 29 s with KLU against 41 s, so it
+keeps KLU. The startup bench, both runs at tt in fast mode, took 235 s
+with KLU against 340 s and gave the same cycle counts, so it keeps KLU too.
+The power bench took 245 s with KLU against 233 s in fast mode and 776 s
+against 215 s in narrow mode, with the same power to 0.05 %, so it uses the
+default solver. These times were taken with seven runs sharing 8 cores.

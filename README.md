@@ -53,23 +53,19 @@ table.
 | Common-mode loop phase margin | at least 50 deg | 57.4 deg | ff_cold, narrow | met |
 | gnd1 buffer loop phase margin | at least 50 deg | 52.7 deg | ss_cold, narrow | met |
 | Start-up, cycles to every stage CM within 100 mV | at most 8 | 1 | every corner, both runs | met |
-| Sine error at typical, 128 conversions | at most 2 LSB rms | not measured | tt | the run does not finish in its 90 minutes |
-| Sine error at every corner | at most 3 LSB rms | not measured | all | as above |
-| Stage-eight output CM from VDD/2 | at most 100 mV | not measured | all | as above |
-| Codes against the applied sine, one delay fitted (own row) | at most 3 LSB rms | not measured | all | as above |
+| Sine error at typical, 128 conversions | at most 2 LSB rms | 0.51 LSB | tt | met |
+| Sine error at every corner | at most 3 LSB rms | 1.29 LSB | ss_hot | met (0.48 at ff_cold, 0.81 at ss_cold) |
+| Stage-eight output CM from VDD/2 | at most 100 mV | 9.9 mV | ss_cold | met |
+| Codes against the applied sine, one delay fitted (own row) | at most 3 LSB rms | 1.30 LSB | ss_hot | met |
 | Power at 8 MS/s | at most 26 mW | 18.0 mW | tt | met |
 | Power at 2 MS/s | at most 7 mW | 4.65 mW | tt | met |
 | Model rows and model agreement | | | | the model is not built yet |
 | Logic bench, reset test and flow rows | | | | not built yet |
 
-The sine bench converts correctly on transistors. Its 16-conversion run at tt
-(`SINE_CONVERSIONS=16 signoff sim signoff/adc.toml sine --corner tt`, before
-device bypass was added to the sine deck) read 0.31 LSB rms against the
-voltage held on stage one's Cs, 0.26 LSB rms against the applied sine with a
-0.69 ns delay fitted, and 8.0 mV of stage-eight CM error. The full
-128-conversion run needs about 9 CPU minutes per simulated microsecond with
-`adc_correct` in d_cosim, 2.8 times the same run without the co-simulation,
-so it does not finish within its 90 minutes; see doc/failures.rst.
+The sine rows come from the 128-conversion transistor run of a -1 dBFS sine
+at 61/128 of the clock. Every code lies within 1 LSB of the differential
+voltage held on stage one's Cs at tt. The error grows at ss_hot, where the
+residue error of stage one is also largest.
 
 ## 3. Ports
 
@@ -121,8 +117,11 @@ outputs into the next stage's inputs.
 ## 5. Verification
 
 Each bench is a plain ngspice deck in benches/, except the sine bench, which
-is a Tcl command that writes its deck from the sign-off header and netlist
-and runs `adc_correct` in Icarus through ngspice's d_cosim. Measurement
+is a Tcl command that writes its deck from the sign-off header and netlist.
+`adc_correct` never acts on the analog circuit, so it runs in Icarus after
+the transient. The sine bench samples the 19 decision bits at every clk
+crossing of VDD/2 and replays them into the RTL (benches/correct_replay.sv),
+which gives the codes cycle for cycle. Measurement
 scripts are Tcl in measure/, each tested on synthetic waveforms with a known
 answer in tests/. Every bench feeds its signals and clock through a source
 impedance with real edges and derives its levels from `{vdd}` and
@@ -139,11 +138,15 @@ on a loaded machine.
 | noise | stage one in amplification, .op, .ac and .noise | 2 | under 1 |
 | startup | whole converter, supply ramp and held-output start | 2 | 7.6 fast, 7.0 narrow |
 | power | whole converter, 12 cycles | 2 | 8.3 fast, 27 narrow |
-| sine | whole converter with adc_correct in d_cosim, 138 cycles | 1 | past its 90-minute limit |
+| sine | whole converter, 138 cycles, then adc_correct in Icarus | 1 | 34 (limit 70) |
 | cmsweep | opamp and cmamp, DC sweep (make cmsweep only) | 0 | under 1 |
 
 The whole CI run took 111 minutes, most of it the four sine runs
 waiting out their limit.
+
+The sine and power decks use ngspice's default sparse solver and the
+residue and startup decks use KLU, each the faster of the two when timed at
+tt (doc/failures.rst, item 13). No deck uses device bypass.
 
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the input-referred noise is an estimate: the opamp term is the
