@@ -36,13 +36,11 @@ capacitive threshold networks, and its local logic.
 
 ## 2. Results
 
-The figures below come from ngspice on the schematic netlists (no layout has
-been drawn yet), through `signoff run signoff/adc.toml` or `signoff sim` as
-named. The results are those of the
-CI run of `signoff run signoff/adc.toml` on 8 cores (schematic netlists, all
-four corners, both speeds where a row asks for them), except where another
-run is named. The worst value over the corners is given in the following
-table.
+The figures below come from ngspice on the schematic netlists, since no
+layout has been drawn yet. They are those of one CI run of
+`signoff run signoff/adc.toml` on a clean clone on 8 cores (all four corners,
+both speeds where a row asks for them). The worst value over the corners is
+given in the following table.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -63,9 +61,9 @@ table.
 | Logic bench, reset test and flow rows | | | | not built yet |
 
 The sine rows come from the 128-conversion transistor run of a -1 dBFS sine
-at 61/128 of the clock. Every code lies within 1 LSB of the differential
-voltage held on stage one's Cs at tt. The error grows at ss_hot, where the
-residue error of stage one is also largest.
+at 61/128 of the clock. At tt every code lies within 1.0 LSB of the
+differential voltage held on stage one's Cs. The error is largest at the
+slow corners (1.29 LSB at ss_hot, 0.81 LSB at ss_cold).
 
 ## 3. Ports
 
@@ -125,24 +123,25 @@ which gives the codes cycle for cycle. Measurement
 scripts are Tcl in measure/, each tested on synthetic waveforms with a known
 answer in tests/. Every bench feeds its signals and clock through a source
 impedance with real edges and derives its levels from `{vdd}` and
-`{vgnd1}`. The benches and their measured CPU time per run at tt are listed
-in the following table. The times are the wall-clock
-minutes of each single-threaded ngspice run during the CI run on 8 cores,
-taken from the file times of its run folder, so they are close to CPU minutes
-on a loaded machine.
+`{vgnd1}`. The benches and their measured time per run are listed in the
+following table. The times are the wall-clock minutes of each
+single-threaded ngspice run during one CI run of `.ci/run` on a clean clone
+with an empty HOME on 8 cores, taken from the file times of its run folder,
+so they are close to CPU minutes on a loaded machine.
 
-| Bench | Circuit | Runs at tt | Minutes per run at tt |
-|---|---|---|---|
-| residue | stage one and two, clock generator, bias, driver, 11 cycles | 1 | 1.1 |
-| loop | four opened stage networks with their loads, .op and five .ac | 2 (both speeds) | 12 (7.5 at ss_hot after source stepping was made the first method) |
-| noise | stage one in amplification, .op, .ac and .noise | 2 | under 1 |
-| startup | whole converter, supply ramp and held-output start | 2 | 7.6 fast, 7.0 narrow |
-| power | whole converter, 12 cycles | 2 | 8.3 fast, 27 narrow |
-| sine | whole converter, 138 cycles, then adc_correct in Icarus | 1 | 34 (limit 70) |
-| cmsweep | opamp and cmamp, DC sweep (make cmsweep only) | 0 | under 1 |
+| Bench | Circuit | Runs | Minutes at tt | Longest, corner | Limit |
+|---|---|---|---|---|---|
+| residue | stage one and two, clock generator, bias, driver, 11 cycles | 4 | 0.4 | 0.4 | 20 |
+| loop | four opened stage networks with their loads, .op and five .ac | 8 | 2.7 fast, 2.5 narrow | 2.7, ss_hot | 30 |
+| noise | stage one in amplification, .op, .ac and .noise | 8 | under 0.1 | 0.1 | 10 |
+| startup | whole converter, supply ramp and held-output start | 8 | 3.5 fast, 3.2 narrow | 3.9, ss_cold | 60 |
+| power | whole converter, 12 cycles | 2 | 4.0 fast, 4.2 narrow | tt only | 60 |
+| sine | whole converter, 138 cycles, then adc_correct in Icarus | 4 | 31.9 | 34.3, ss_cold | 70 |
+| cmsweep | opamp and cmamp, DC sweep (make cmsweep only) | 0 | under 1 | | 5 |
 
-The whole CI run took 111 minutes, most of it the four sine runs
-waiting out their limit.
+The whole CI run took 40 minutes, of which `signoff run` took 2421 s. The
+four sine runs set that time, so the 30-minute aim of the specification is
+not met. No run came within 20 % of its limit.
 
 The sine and power decks use ngspice's default sparse solver and the
 residue and startup decks use KLU, each the faster of the two when timed at
