@@ -82,14 +82,20 @@ check::record "replayed codes are the stage sums" [expr {$got eq [lrange $expect
 set got [replayed $table $instants 4]
 check::record "one rising edge short reads other codes" [expr {$got ne [lrange $expected 1 end]}] $got
 
-# Inverted clk swaps every capture edge
+# Inverted clk moves every capture to the opposite edge.  Each stage is then
+# read one half period later than before, all alike, so the alignment and
+# the codes do not change; a capture half a period late for some bits only
+# is the case below.  The first inverted edge falls, which the replay
+# refuses from a low clk, so that vector is dropped.
 set inverted {}
 foreach value [dict get $table clk] { lappend inverted [expr {1.5 - $value}] }
 set swapped [dict replace $table clk $inverted]
-check::fails "swapped clk edges give other codes" {
-    set got [replayed $swapped $instants 5]
-    if {$got ne [lrange $expected 1 end]} { error "codes differ" }
-} "*"
+set vectors [sine::vectors $swapped 1.5]
+check::record "inverted clk starts on a falling edge" [string match "0 *" [lindex $vectors 0]] [lindex $vectors 0]
+check::fails "inverted clk from its first edge is refused" {sine::replay $root $scratch $vectors} "*repeats clk level 0*"
+set codes [sine::replay $root $scratch [lrange $vectors 1 end]]
+set got [lrange [sine::codes $swapped 1.5 $codes $instants 5] 1 end]
+check::record "inverted clk delays every stage alike" [expr {$got eq [lrange $expected 1 end]}] $got
 
 # Bits that change 70 ns after their edge are captured a cycle late
 lassign [pipeline delay 70e-9] table instants expected
