@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 TCLSH    ?= tclsh
 CONFIG   := signoff/adc.toml
 
-.PHONY: all netlist sim test test-measure test-rtl signoff cmsweep oppoint clean
+.PHONY: all netlist sim test test-measure test-rtl signoff cmsweep oppoint mismatch crossings clean
 
 all: netlist
 
@@ -44,9 +44,83 @@ cmsweep: netlist
 	signoff sim $(CONFIG) cmsweep --corner ss_cold
 	signoff sim $(CONFIG) cmsweep --corner ff_cold
 
+# Residue at the mode's clock and at a four times slower clock, full bias;
+# the change is the settling error.  make -j3 settling runs the corners side by side
+SETTLING_CORNERS := ss_hot ss_cold ff_cold
+
+settling: $(SETTLING_CORNERS:%=settling-%)
+	$(TCLSH) measure/settling.tcl $(BUILD)/settling $(SETTLING_CORNERS)
+
+# A missed residue row still leaves its figures, so only a void run stops the table
+settling-%: netlist
+	-signoff sim $(CONFIG) residue --corner $* --out $(BUILD)/settling/fast.$*
+	-signoff sim $(CONFIG) residue --corner $* --at clock_period=500n --out $(BUILD)/settling/slow.$*
+
 # Opamp and cmamp tail headroom at ss, 1.4 V, 0 C in both speeds
 oppoint: netlist
 	signoff sim $(CONFIG) loop --corner ss_cold
+
+# Residue and decision thresholds on eight fixed mismatch seeds at typical
+mismatch: netlist
+	signoff sim $(CONFIG) residue --corner tt --samples 8 --out $(BUILD)/mismatch/residue
+	signoff sim $(CONFIG) threshold --corner tt --samples 8 --out $(BUILD)/mismatch/threshold
+
+# Shortest bench of every block at the crossings of the specification's
+# ranges, which the sign-off corners do not reach
+CROSSINGS        := x_ss_cold x_ff_hot_low x_ss_rc_low x_ff_rc_high
+CROSSING_BENCHES := residue loop noise threshold cmsweep startup
+
+crossings: $(CROSSINGS:%=crossing-%)
+
+# One corner's benches in turn; make -j4 crossings runs the corners side by side
+crossing-%: netlist
+	@for bench in $(CROSSING_BENCHES); do \
+	    signoff sim crossings/adc.toml $$bench --corner $* \
+	        --out $(BUILD)/crossings/$$bench.$* || exit 1; \
+	done
+
+# ----------------------------------------------------------------- layout ---
+
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT     := $(BUILD)/layout
+LEAVES     := mdac opamp cmamp gnd1_buffer
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png layout-leaves layout-check layout-ratio
+
+layout: $(LAYOUT)/stage_core.gds
+
+# Magic in batch; the script reads the leaf sizes from build/cells and writes
+# stage_core.gds and stage_core.mag into build/layout
+$(LAYOUT)/stage_core.gds: layout/stage_core.tcl $(LEAVES:%=$(BUILD)/cells/%.spice) | $(LAYOUT)
+	rm -f $@
+	STAGE_CORE_OUT=$(LAYOUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/stage_core.tcl \
+	    >$(LAYOUT)/stage_core.log 2>&1 </dev/null
+	@test -s $@ || { tail -20 $(LAYOUT)/stage_core.log; echo "magic wrote no $@"; exit 1; }
+	@grep 'stage_core bbox' $(LAYOUT)/stage_core.log
+
+# Leaf netlists without their plain wire-load capacitors (C elements), for
+# LVS until the capacitors leave the schematics
+layout-leaves: $(LEAVES:%=$(LAYOUT)/lvs/%.spice)
+
+$(LAYOUT)/lvs/%.spice: $(BUILD)/cells/%.spice | $(LAYOUT)/lvs
+	sed -E '/^C[^ ]* /d' $< >$@
+
+layout-check: layout layout-leaves
+	signoff run signoff/stage_core.toml --only drc,lvs -D leaves=$(LAYOUT)/lvs
+
+# Cs/Cf and (C - 3/4 C)/Cs per side from the extracted netlist (R6)
+layout-ratio: layout layout-leaves
+	signoff extract signoff/stage_core.toml stage_core -D leaves=$(LAYOUT)/lvs
+	$(TCLSH) measure/ratio_post.tcl build/extracted/stage_core.spice
+
+layout-png: doc/stage_core.png
+
+doc/stage_core.png: $(LAYOUT)/stage_core.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@ 900
+
+$(LAYOUT) $(LAYOUT)/lvs:
+	mkdir -p $@
 
 # ------------------------------------------------------------------ tests ---
 

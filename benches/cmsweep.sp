@@ -19,14 +19,14 @@ iba iba 0 20u
 ibr ibr 0 20u
 
 * amplify wiring
-xamp level level oa ob ca iba vbpa vdd 0 opamp
-xcma oa ob ca 0 vgnd1 vbpa vdd 0 cmamp
+xamp level level oa ob ca iba vbpa vdd 0 tail_amp opamp
+xcma oa ob ca 0 vgnd1 vbpa vdd 0 tail_cma cmamp
 vfa oa forced 0
 vfb ob forced 0
 
 * reset wiring
-xrst orb ora ora orb cr ibr vbpr vdd 0 opamp
-xcmr ora orb cr high vgnd1 vbpr vdd 0 cmamp
+xrst orb ora ora orb cr ibr vbpr vdd 0 tail_rst opamp
+xcmr ora orb cr high vgnd1 vbpr vdd 0 tail_cmr cmamp
 vra ora forced 0
 vrb orb forced 0
 

@@ -22,11 +22,10 @@ loop bench
 * stage with its loops opened
 .subckt opened vinp vinn outp outn fp fn rp rn cmc_op cmc_amp g1 shunt
 + smp_adv smp_del amp_adv amp_del ib vgnd1 vdd vss
-xmdac   vinp vinn rp rn outp outn hi_p hi_n lo_p lo_n g1
-+       s3 s4 s5 own opposite refc_p ref34_p refc_n ref34_n threshold cmp_reset vdd vss mdac
-xopamp  fp fn outp outn cmc_op ib vbp vdd vss opamp
-xcmamp  outp outn cmc_amp smp_del vgnd1 vbp vdd vss cmamp
-xgnd1   vgnd1 g1 shunt vbp vdd vss gnd1_buffer
+xcore   vinp vinn rp rn fp fn outp outn hi_p hi_n lo_p lo_n cmc_amp cmc_op g1 shunt
++       top_p top_n op_tail cm_tail
++       s3 s4 s5 own opposite refc_p ref34_p refc_n ref34_n threshold cmp_reset
++       smp_del ib vgnd1 vdd vss stage_core
 xhi     hi_p hi_n cmp_clk hi_q hi_qb hi_up_b hi_down_b vdd vss comparator
 xlo     lo_p lo_n cmp_clk lo_q lo_qb lo_up_b lo_down_b vdd vss comparator
 xlogic  smp_adv smp_del amp_adv amp_del hi_qb hi_up_b hi_down_b lo_qb lo_up_b lo_down_b
@@ -123,10 +122,10 @@ let sum_amplify = (v(f1p) + v(f1n)) / 2
 let sum_reset = (v(f2p) + v(f2n)) / 2
 let cmc_amplify = v(co1)
 let cmc_reset = v(co2)
-let opamp_tail_amplify = v(vdd) - v(xd1.xopamp.tail)
-let opamp_tail_reset = v(vdd) - v(xd2.xopamp.tail)
-let cmamp_tail_amplify = v(vdd) - v(xd1.xcmamp.tail)
-let cmamp_tail_reset = v(vdd) - v(xd2.xcmamp.tail)
+let opamp_tail_amplify = v(vdd) - v(xd1.op_tail)
+let opamp_tail_reset = v(vdd) - v(xd2.op_tail)
+let cmamp_tail_amplify = v(vdd) - v(xd1.cm_tail)
+let cmamp_tail_reset = v(vdd) - v(xd2.cm_tail)
 echo "dc_out_cm_amplify_v = $&out_cm_amplify"
 echo "dc_out_cm_reset_v = $&out_cm_reset"
 echo "dc_sum_amplify_v = $&sum_amplify"

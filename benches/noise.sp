@@ -9,7 +9,8 @@ noise bench
 * an estimate of what the amplify phase samples.  The kT/C terms of S3 and S5
 * are added by measure/noise_post.tcl from the unit capacitance read here at
 * the corner.  Bench resistors are noiseless, and the floating summing nodes
-* take their DC level through 1 GH bench inductors.
+* take their DC level through 1 GH bench inductors.  The summary point of
+* .noise makes ngspice keep each device's integrated noise.
 
 .include spice/stage.spice
 
@@ -53,9 +54,11 @@ echo "kelvin $&kelvin" > noise_values.txt
 ac lin 1 1e6 1e6
 let unit_cap = mag(i(vunit)) / (2 * pi * 1e6)
 echo "unit_cap $&unit_cap" >> noise_values.txt
-noise v(o1p, o1n) vin dec 20 1e3 1e10
+noise v(o1p, o1n) vin dec 20 1e3 1e10 1
 setplot noise2
 let output_rms = onoise_total
 echo "output_rms $&output_rms" >> noise_values.txt
+* integrated output noise of every device, ranked by noise_post.tcl
+print all > noise_devices.txt
 .endc
 .end

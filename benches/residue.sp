@@ -4,11 +4,13 @@ residue bench
 * -----------------------------------------------------------------------------
 * Stage one, loaded by stage two, with the clock generator, bias and an
 * opamp-reset driver.  One input level per conversion, in units of VDD/2:
-* three warm-up zeros, then 0, +3/4, -3/4, 0, +0.99, -0.99, 0.
+* three warm-up zeros, then 0, +3/4, -3/4, 0, +0.99, -0.99, 0.  A clock
+* period above zero replaces the mode's own, for the settling runs at full bias.
 
 .include spice/stage.spice
 
-.param period = {narrow > 0.5 ? 500n : 125n}
+.param clock_period = 0
+.param period = {clock_period > 0 ? clock_period : (narrow > 0.5 ? 500n : 125n)}
 .param step   = {period + 20n}
 
 * supply, reference and bias
@@ -65,18 +67,23 @@ vsink vdd ib 0.8
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xs1.s3) v(xs1.s5) v(xs2.s3) v(vinp) v(vinn) v(xs1.xmdac.top_p) v(xs1.xmdac.top_n)
+save v(xs1.s3) v(xs1.s5) v(xs2.s3) v(vinp) v(vinn) v(xs1.top_p) v(xs1.top_n)
 + v(xs1.inp) v(xs1.inn) v(o1p) v(o1n) v(xs1.cmc) v(t1) v(t0)
++ v(ph_aa) v(ph_a) v(ph_ba) v(ph_b)
 run
 let s3 = v(xs1.s3)
 let s5 = v(xs1.s5)
 let s3next = v(xs2.s3)
-let topp = v(xs1.xmdac.top_p)
-let topn = v(xs1.xmdac.top_n)
+let topp = v(xs1.top_p)
+let topn = v(xs1.top_n)
 let sump = v(xs1.inp)
 let sumn = v(xs1.inn)
 let cmc = v(xs1.cmc)
-wrdata residue.txt s3 s5 s3next vinp vinn topp topn sump sumn o1p o1n cmc t1 t0
+let aa = v(ph_aa)
+let a = v(ph_a)
+let ba = v(ph_ba)
+let b = v(ph_b)
+wrdata residue.txt s3 s5 s3next vinp vinn topp topn sump sumn o1p o1n cmc t1 t0 aa a ba b
 .endc
 .tran 0.5n {11 * period}
 .end

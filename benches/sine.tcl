@@ -16,16 +16,25 @@ set vdd $env(SIGNOFF_VDD)
 set vgnd1 $env(SIGNOFF_VGND1)
 
 # Run length
-# SINE_CONVERSIONS shortens the run for a quick look; sign-off uses 128.
-set conversions [expr {[info exists env(SINE_CONVERSIONS)] ? $env(SINE_CONVERSIONS) : 128}]
-set period   125e-9
+# The narrow run is short because a narrow clock cycle costs about three
+# fast ones.  SINE_CONVERSIONS shortens the fast run for a quick look.
+set narrow [expr {[lindex $argv 0] eq "narrow"}]
+if {$narrow} {
+    set conversions 8
+    set period   500e-9
+    set cycles   3
+    set phase    1.0
+} else {
+    set conversions [expr {[info exists env(SINE_CONVERSIONS)] ? $env(SINE_CONVERSIONS) : 128}]
+    set period   125e-9
+    set cycles   [expr {$conversions == 128 ? 61 : 7}]
+    set phase    0.3
+}
 set skip     4
 set latency  5
 set hold     1e-9
-set cycles   [expr {$conversions == 128 ? 61 : 7}]
 set frequency [expr {double($cycles) / ($conversions * $period)}]
 set amplitude [expr {pow(10.0, -1.0 / 20.0) * $vdd / 2.0}]
-set phase    0.3
 set stop     [expr {($skip + $conversions + $latency + 1) * $period}]
 
 # ------------------------------------------------------------------- deck ---
@@ -36,7 +45,7 @@ set template {* sine conversion run
 .include @ROOT@/spice/stage.spice
 .include @ROOT@/spice/backend.spice
 .include @ROOT@/spice/adc.spice
-.param narrow = 0
+.param narrow = @NARROW@
 .param period = @PERIOD@
 
 * supply, reference and bias
@@ -79,12 +88,12 @@ wrdata sine.txt @PROBES@
 
 # Probes: column name, then vector
 set probes {clk v(clk) s3 v(xadc.xs1.s3) vinp v(vinp) vinn v(vinn)
-            topp v(xadc.xs1.xmdac.top_p) topn v(xadc.xs1.xmdac.top_n) o8p v(xadc.o8p) o8n v(xadc.o8n)}
+            topp v(xadc.xs1.top_p) topn v(xadc.xs1.top_n) o8p v(xadc.o8p) o8n v(xadc.o8n)}
 foreach name [sine::bit_names] { lappend probes $name v($name) }
 
 set deck [open [file join $dir sine.cir] w]
 puts $deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOFF_NETLIST) \
-    @ROOT@ $root @PERIOD@ $period @HALF@ [expr {$amplitude / 2.0}] @FREQUENCY@ $frequency \
+    @ROOT@ $root @NARROW@ $narrow @PERIOD@ $period @HALF@ [expr {$amplitude / 2.0}] @FREQUENCY@ $frequency \
     @PHASE@ [expr {$phase * 180.0 / acos(-1.0)}] @STOP@ $stop \
     @PROBES@ [join [dict values $probes]]] $template]
 close $deck

@@ -133,11 +133,11 @@ C {lab_pin.sym} -20 960 0 0 {name=l50 lab=aa_n}
 C {lab_pin.sym} 20 990 0 1 {name=l51 lab=aa_rc}
 C {lab_pin.sym} 20 960 0 1 {name=l52 lab=vdd}
 T {2 um keeps its resistance small against R} -40 1010 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 380 960 0 0 {name=RAA W=0.35 L=45.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 380 960 0 0 {name=RAA W=0.35 L=28.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 380 930 0 1 {name=l53 lab=aa_rc}
 C {lab_pin.sym} 380 990 0 1 {name=l54 lab=aa_wait}
 C {lab_pin.sym} 360 960 0 0 {name=l55 lab=vss}
-T {about 43 kOhm, RC sets the 8 ns delay} 340 1010 0 0 0.2 0.2 {}
+T {about 27 kOhm, RC sets 7.7 ns at ss, 4.3 ns at ff} 340 1010 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 760 960 0 0 {name=MN7 W=0.42 L=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -404,7 +404,7 @@ C {lab_pin.sym} 20 3010 0 1 {name=l174 lab=vdd}
 C {lab_pin.sym} -20 3040 0 0 {name=l175 lab=ba_n}
 C {lab_pin.sym} 20 3070 0 1 {name=l176 lab=ba_rc}
 C {lab_pin.sym} 20 3040 0 1 {name=l177 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 380 3040 0 0 {name=RBA W=0.35 L=45.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 380 3040 0 0 {name=RBA W=0.35 L=28.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 380 3010 0 1 {name=l178 lab=ba_rc}
 C {lab_pin.sym} 380 3070 0 1 {name=l179 lab=ba_wait}
 C {lab_pin.sym} 360 3040 0 0 {name=l180 lab=vss}

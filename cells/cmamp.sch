@@ -15,6 +15,7 @@ C {ipin.sym} -360 -320 0 0 {name=p5 lab=vgnd1}
 C {ipin.sym} -360 -280 0 0 {name=p6 lab=vbp}
 C {iopin.sym} -360 -240 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -360 -200 0 0 {name=p8 lab=vss}
+C {opin.sym} -360 -160 0 0 {name=p9 lab=tail}
 T {Output sense divider, k = 1/4} -400 -110 0 0 0.4 0.4 {}
 L 4 -400 -88 2000 -88 {}
 C {sky130_fd_pr/res_high_po.sym} -400 0 0 0 {name=R1 W=0.35 L=52.86 model=res_high_po spiceprefix=X mult=1}

@@ -31,6 +31,8 @@ C {ipin.sym} 240 -560 0 0 {name=p21 lab=threshold}
 C {ipin.sym} 400 -560 0 0 {name=p22 lab=cmp_reset}
 C {iopin.sym} 560 -560 0 0 {name=p23 lab=vdd}
 C {iopin.sym} 720 -560 0 0 {name=p24 lab=vss}
+C {opin.sym} -400 -520 0 0 {name=p25 lab=top_p}
+C {opin.sym} -240 -520 0 0 {name=p26 lab=top_n}
 T {---- Cs side p ----} -60 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -250 0 0 {name=CSP0 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -280 0 0 {name=l1 lab=top_p}

@@ -16,6 +16,7 @@ C {iopin.sym} -360 -280 0 0 {name=p6 lab=ib}
 C {opin.sym} -360 -240 0 0 {name=p7 lab=vbp}
 C {iopin.sym} -360 -200 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -360 -160 0 0 {name=p9 lab=vss}
+C {opin.sym} -360 -120 0 0 {name=p10 lab=tail}
 T {Bias} -400 -110 0 0 0.4 0.4 {}
 L 4 -400 -88 2000 -88 {}
 T {Raising cmc raises the output common mode.} 300 -108 0 0 0.25 0.25 {}

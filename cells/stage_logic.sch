@@ -71,7 +71,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 360 0 1 {name=l17 lab=vdd}
-C {lab_pin.sym} -20 390 0 0 {name=l18 lab=smp_adv_b}
+C {lab_pin.sym} -20 390 0 0 {name=l18 lab=smp_late_b}
 C {lab_pin.sym} 20 420 0 1 {name=l19 lab=cmp_clk}
 C {lab_pin.sym} 20 390 0 1 {name=l20 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 550 0 0 {name=MNCLK W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -79,7 +79,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 20 520 0 1 {name=l21 lab=cmp_clk}
-C {lab_pin.sym} -20 550 0 0 {name=l22 lab=smp_adv_b}
+C {lab_pin.sym} -20 550 0 0 {name=l22 lab=smp_late_b}
 C {lab_pin.sym} 20 580 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 20 550 0 1 {name=l24 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 710 0 0 {name=MPS4A W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -688,3 +688,38 @@ T {drives both comparator clocks} 40 440 0 0 0.2 0.2 {}
 T {final inverter drives both S4 gates} 340 -200 0 0 0.2 0.2 {}
 T {final inverter drives both S5 gates} 340 440 0 0 0.2 0.2 {}
 T {minimum size, light load} 640 -200 0 0 0.2 0.2 {}
+T {---- Latch delay ----} 3240 -340 0 0 0.3 0.3 {}
+T {Long-channel pair holds the latch until S3 has opened,
+so the comparator kickback misses the sample.} 3240 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -250 0 0 {name=MPLATE1 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3320 -280 0 1 {name=l321 lab=vdd}
+C {lab_pin.sym} 3280 -250 0 0 {name=l322 lab=smp_adv_b}
+C {lab_pin.sym} 3320 -220 0 1 {name=l323 lab=smp_late}
+C {lab_pin.sym} 3320 -250 0 1 {name=l324 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 -90 0 0 {name=MNLATE1 W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3320 -120 0 1 {name=l325 lab=smp_late}
+C {lab_pin.sym} 3280 -90 0 0 {name=l326 lab=smp_adv_b}
+C {lab_pin.sym} 3320 -60 0 1 {name=l327 lab=vss}
+C {lab_pin.sym} 3320 -90 0 1 {name=l328 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 70 0 0 {name=MPLATE2 W=2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3320 40 0 1 {name=l329 lab=vdd}
+C {lab_pin.sym} 3280 70 0 0 {name=l330 lab=smp_late}
+C {lab_pin.sym} 3320 100 0 1 {name=l331 lab=smp_late_b}
+C {lab_pin.sym} 3320 70 0 1 {name=l332 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 230 0 0 {name=MNLATE2 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3320 200 0 1 {name=l333 lab=smp_late_b}
+C {lab_pin.sym} 3280 230 0 0 {name=l334 lab=smp_late}
+C {lab_pin.sym} 3320 260 0 1 {name=l335 lab=vss}
+C {lab_pin.sym} 3320 230 0 1 {name=l336 lab=vss}

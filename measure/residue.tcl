@@ -132,9 +132,38 @@ proc residue::measure {table vdd vgnd1 {warmup 2} {hold 1e-9}} {
     }
     dict set figures reset_error_mv [expr {1e3 * [residue::extreme $errors max]}]
 
-    # Lowest summing-node voltage
+    # Lowest summing-node voltage after the warm-up
+    set first [lsearch -real -bisect $times $begin]
     set lowest {}
-    foreach name {topp topn sump sumn} { lappend lowest [residue::extreme [wave::column $table $name] min] }
+    foreach name {topp topn sump sumn} {
+        lappend lowest [residue::extreme [lrange [wave::column $table $name] [expr {$first + 1}] end] min]
+    }
     dict set figures lowest_sum_v [residue::extreme $lowest min]
     return $figures
+}
+
+# Delay from each rise of an advanced phase to the rise of its delayed phase,
+# both through VDD/2, after begin.  The delayed phase must rise while the
+# advanced one is still high; the largest delay is returned, in seconds.
+proc residue::phase_delay {table vdd advanced delayed {begin 0.0}} {
+    set times [wave::column $table time]
+    set half [expr {$vdd / 2.0}]
+    set early [residue::after [wave::crossings $times [wave::column $table $advanced] $half rise] $begin]
+    set falls [wave::crossings $times [wave::column $table $advanced] $half fall]
+    set late [wave::crossings $times [wave::column $table $delayed] $half rise]
+    set worst {}
+    foreach edge $early {
+        set end [lindex [residue::after $falls $edge] 0]
+        if {$end eq {}} break
+        set rise [lindex [residue::after $late $edge] 0]
+        if {$rise eq {} || $rise >= $end} {
+            error [format "residue: phase %s does not rise while %s is high at %.4g s" $delayed $advanced $edge]
+        }
+        set delay [expr {$rise - $edge}]
+        if {$worst eq {} || $delay > $worst} { set worst $delay }
+    }
+    if {$worst eq {}} {
+        error "residue: no full high phase of $advanced after $begin s"
+    }
+    return $worst
 }

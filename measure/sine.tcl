@@ -178,10 +178,16 @@ proc sine::measure {table codes options} {
     set held [lrange $held $skip $last]
     set codes [sine::codes $table $vdd $codes $instants $latency]
 
-    # Peak input against -1 dBFS, within 1 %
+    # Peak input against the -1 dBFS sine at the same instants, within 1 %.
+    # A short run does not reach the sine's own peak.
+    set pi [expr {acos(-1.0)}]
     set peak 0.0
-    foreach value $held { if {abs($value) > $peak} { set peak [expr {abs($value)}] } }
-    set expected [expr {$amplitude}]
+    set expected 0.0
+    foreach value $held instant $instants {
+        set ideal [expr {abs($amplitude * sin(2.0 * $pi * $frequency * $instant + $phase))}]
+        if {abs($value) > $peak} { set peak [expr {abs($value)}] }
+        if {$ideal > $expected} { set expected $ideal }
+    }
     if {abs($peak / $expected - 1.0) > 0.01} {
         error [format "sine: peak differential input %.4f V is not within 1 %% of %.4f V" $peak $expected]
     }

@@ -28,3 +28,20 @@ check::near "reads the output noise" [dict get $values output_rms] 1.74e-4 1e-12
 check::fails "missing value fails" {noise::values [file join $cases noise_good.txt] {output_rms kelvin}} "*has no kelvin*"
 check::fails "garbled value fails" {noise::values [file join $cases noise_garbled.txt] {output_rms}} "*non-number*"
 check::fails "missing file fails" {noise::values [file join $cases no_such_file.txt] {output_rms}} "*cannot read*"
+
+# Device ranking: xm7's own sources and xr2's body and head are summed in
+# squares, so xr2 (300 uV) ranks between xm7 (320 uV) and xm5 (280 uV).
+foreach order {good reversed} {
+    set ranking [noise::contributors [file join $cases noise_devices_$order.txt]]
+    check::near "four devices, $order order" [llength $ranking] 8 0
+    foreach {rank device rms} {0 xs1.xcore.xopamp.xm7 3.2e-4 1 xs1.xcore.xopamp.xr2 3.0e-4
+                               2 xs1.xcore.xopamp.xm5 2.8e-4 3 xs1.xcore.xopamp.xm15 1.0e-4} {
+        check::record "rank [expr {$rank + 1}] is $device, $order order" \
+            [string equal [lindex $ranking [expr {2 * $rank}]] $device] "got [lrange $ranking 0 7]"
+        check::near "$device output noise, $order order" [lindex $ranking [expr {2 * $rank + 1}]] $rms 1e-9
+    }
+}
+check::fails "garbled device value fails" {noise::contributors [file join $cases noise_devices_garbled.txt]} "*non-number*"
+check::fails "devices short of the total fail" {noise::contributors [file join $cases noise_devices_short.txt]} "*add up*"
+check::fails "value file is no device list" {noise::contributors [file join $cases noise_good.txt]} "*no onoise_total*"
+check::fails "missing device list fails" {noise::contributors [file join $cases no_such_file.txt]} "*cannot read*"

@@ -87,8 +87,60 @@ check::near "cmamp margin" [dict get $figures cmc_rail_margin_v] 0.6 1e-9
 check::near "lowest summing node" [dict get $figures lowest_sum_v] [expr {0.2 - (0.75 + 0.99 * 0.75 / 2.0 - 0.2)}] 1e-6
 check::near "peak input at 3/4 scale" [dict get $figures peak_input_v] 0.5625 1e-6
 
+# A summing-node dip in the warm-up is left out, one after it is not
+set dipped [residue_run]
+set sump [dict get $dipped sump]
+dict set dipped sump [lreplace $sump 10 10 -0.9]
+check::near "warm-up dip left out" [dict get [residue::measure $dipped 1.5 0.2] lowest_sum_v] [expr {0.2 - (0.75 + 0.99 * 0.75 / 2.0 - 0.2)}] 1e-6
+dict set dipped sump [lreplace $sump end-10 end-10 -0.9]
+check::near "later dip counted" [dict get [residue::measure $dipped 1.5 0.2] lowest_sum_v] -0.9 1e-9
+
 # Wrong input scale, missing conversions, missing columns
 check::fails "input 2 % low fails" {residue::measure [residue_run scale 0.98] 1.5 0.2} "*not within 1 %*"
 check::fails "no zero input fails" {residue::measure [residue_run levels {0.75 -0.75 0.75 -0.75 0.75 -0.75}] 1.5 0.2} "*no zero-input*"
 check::fails "no minus input fails" {residue::measure [residue_run levels {0 0 0.75 0 0.75 0}] 1.5 0.2} "*no minus*"
 check::fails "missing column fails" {residue::measure [dict remove [residue_run] cmc] 1.5 0.2} "*no column 'cmc'*"
+
+# Synthetic clock phases
+# Advanced phases high for the first and second half period less 1 ns, each
+# delayed phase rising the given delays after its advanced one, one delay per
+# cycle, and falling 0.8 ns after it.  Edges are 0.5 ns ramps.
+proc phase_run {delaysA delaysB {vdd 1.5} {period 125e-9} {step 0.1e-9}} {
+    set ramp 0.5e-9
+    set cycles [llength $delaysA]
+    set rows [expr {int(round($cycles * $period / $step))}]
+    set table [dict create time {} aa {} a {} ba {} b {}]
+    for {set row 0} {$row <= $rows} {incr row} {
+        set time [expr {$row * $step}]
+        set cycle [expr {min(int($time / $period), $cycles - 1)}]
+        set start [expr {$cycle * $period}]
+        foreach {advanced delayed offset delays} [list aa a 0.0 $delaysA ba b [expr {$period / 2.0}] $delaysB] {
+            set rise [expr {$start + $offset}]
+            set fall [expr {$rise + $period / 2.0 - 1e-9}]
+            set late [expr {$rise + [lindex $delays $cycle]}]
+            dict lappend table $advanced [phase_level $time $rise $fall $ramp $vdd]
+            dict lappend table $delayed [phase_level $time $late [expr {$fall + 0.8e-9}] $ramp $vdd]
+        }
+        dict lappend table time $time
+    }
+    return $table
+}
+
+proc phase_level {time rise fall ramp vdd} {
+    set up [expr {min(max(($time - $rise) / $ramp, 0.0), 1.0)}]
+    set down [expr {min(max(($time - $fall) / $ramp, 0.0), 1.0)}]
+    return [expr {$vdd * ($up - $down)}]
+}
+
+set phases [phase_run {7.9e-9 7.9e-9 7.9e-9} {8.3e-9 8.3e-9 8.3e-9}]
+check::near "delay of A after Aa" [expr {1e9 * [residue::phase_delay $phases 1.5 aa a]}] 7.9 0.01
+check::near "delay of B after Ba" [expr {1e9 * [residue::phase_delay $phases 1.5 ba b]}] 8.3 0.01
+check::near "delay at 1.4 V" [expr {1e9 * [residue::phase_delay [phase_run {6.2e-9 6.2e-9} {6.2e-9 6.2e-9} 1.4] 1.4 aa a]}] 6.2 0.01
+check::near "later delay last" [expr {1e9 * [residue::phase_delay [phase_run {7.0e-9 7.0e-9 9.0e-9} {8e-9 8e-9 8e-9}] 1.5 aa a]}] 9.0 0.01
+check::near "later delay first" [expr {1e9 * [residue::phase_delay [phase_run {9.0e-9 7.0e-9 7.0e-9} {8e-9 8e-9 8e-9}] 1.5 aa a]}] 9.0 0.01
+check::near "edges before begin left out" [expr {1e9 * [residue::phase_delay [phase_run {9.0e-9 7.0e-9 7.0e-9} {8e-9 8e-9 8e-9}] 1.5 aa a 100e-9]}] 7.0 0.01
+
+check::fails "swapped phases fail" {residue::phase_delay $phases 1.5 a aa} "*does not rise while*"
+check::fails "delayed phase past the advanced fall fails" {residue::phase_delay [phase_run {70e-9 70e-9} {8e-9 8e-9}] 1.5 aa a} "*does not rise while*"
+check::fails "missing phase column fails" {residue::phase_delay [dict remove $phases b] 1.5 ba b} "*no column 'b'*"
+check::fails "no phase edge fails" {residue::phase_delay $phases 1.5 aa a 1e-3} "*no full high phase*"

@@ -108,3 +108,11 @@ check::fails "missing clk column fails" {sine::measure [dict remove $table clk] 
 check::fails "one code short fails" {sine::measure $table [lrange $codes 1 end] $options} "*codes for*rising clk edges*"
 dict set options count 40
 check::fails "too few samples fails" {sine::measure $table $codes $options} "*samples, needed*"
+
+# Narrow run: eight samples that never reach the sine's own peak
+lassign [synthetic period 500e-9 conversions 8 cycles 3 phase 1.0] table codes options
+set result [sine::measure $table $codes $options]
+check::below "eight narrow samples read quantisation only" [dict get $result error_lsb] 0.5
+check::near  "eight narrow samples peak below the sine's" [dict get $result peak_input_v] [expr {0.871 * 0.75}] 0.005
+dict set options amplitude [expr {1.02 * [dict get $options amplitude]}]
+check::fails "driver 2 % low fails the peak check" {sine::measure $table $codes $options} "*not within 1 %*"
