@@ -10,9 +10,9 @@ NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 TCLSH    ?= tclsh
 CONFIG   := signoff/adc.toml
 
-.PHONY: all netlist sim test test-measure test-rtl signoff cmsweep oppoint mismatch crossings clean
+.PHONY: all netlist sim test test-measure test-rtl signoff cmsweep settling oppoint mismatch crossings clean
 
-all: netlist
+all: netlist layout
 
 # --------------------------------------------------------------- netlists ---
 
@@ -33,14 +33,14 @@ $(BUILD)/cells:
 
 # Short sine at typical for a first look: 16 conversions, codes against the
 # input held on stage one's Cs
-sim: netlist
+sim: netlist layout
 	SINE_CONVERSIONS=16 signoff sim $(CONFIG) sine --corner tt
 	cat $(BUILD)/signoff/adc.sim.sine/spec/sine/tt/codes.txt
 
 # ----------------------------------------------------------- design review ---
 
 # Common-mode loop sign over the output range at the two cold crossings
-cmsweep: netlist
+cmsweep: netlist layout
 	signoff sim $(CONFIG) cmsweep --corner ss_cold
 	signoff sim $(CONFIG) cmsweep --corner ff_cold
 
@@ -52,17 +52,17 @@ settling: $(SETTLING_CORNERS:%=settling-%)
 	$(TCLSH) measure/settling.tcl $(BUILD)/settling $(SETTLING_CORNERS)
 
 # A missed residue row still leaves its figures, so only a void run stops the table
-settling-%: netlist
+settling-%: netlist layout
 	-signoff sim $(CONFIG) residue --corner $* --out $(BUILD)/settling/fast.$*
 	-signoff sim $(CONFIG) residue --corner $* --at clock_period=500n --out $(BUILD)/settling/slow.$*
 
 # Opamp and cmamp tail headroom at ss, 1.4 V, 0 C in both speeds
-oppoint: netlist
+oppoint: netlist layout
 	signoff sim $(CONFIG) loop --corner ss_cold
 
 # Residue and decision thresholds on eight fixed mismatch seeds at typical
-mismatch: netlist
-	signoff sim $(CONFIG) residue --corner tt --samples 8 --out $(BUILD)/mismatch/residue
+mismatch: netlist layout
+	signoff sim $(CONFIG) residue --corner tt --samples 8 --at narrow=0 --out $(BUILD)/mismatch/residue
 	signoff sim $(CONFIG) threshold --corner tt --samples 8 --out $(BUILD)/mismatch/threshold
 
 # Shortest bench of every block at the crossings of the specification's
@@ -73,7 +73,7 @@ CROSSING_BENCHES := residue loop noise threshold cmsweep startup
 crossings: $(CROSSINGS:%=crossing-%)
 
 # One corner's benches in turn; make -j4 crossings runs the corners side by side
-crossing-%: netlist
+crossing-%: netlist layout
 	@for bench in $(CROSSING_BENCHES); do \
 	    signoff sim crossings/adc.toml $$bench --corner $* \
 	        --out $(BUILD)/crossings/$$bench.$* || exit 1; \
@@ -86,7 +86,7 @@ LAYOUT     := $(BUILD)/layout
 LEAVES     := mdac opamp cmamp gnd1_buffer
 PYTHON_EXE ?= python3
 
-.PHONY: layout layout-png layout-leaves layout-check layout-ratio
+.PHONY: layout layout-png layout-check layout-ratio
 
 layout: $(LAYOUT)/stage_core.gds
 
@@ -99,19 +99,12 @@ $(LAYOUT)/stage_core.gds: layout/stage_core.tcl $(LEAVES:%=$(BUILD)/cells/%.spic
 	@test -s $@ || { tail -20 $(LAYOUT)/stage_core.log; echo "magic wrote no $@"; exit 1; }
 	@grep 'stage_core bbox' $(LAYOUT)/stage_core.log
 
-# Leaf netlists without their plain wire-load capacitors (C elements), for
-# LVS until the capacitors leave the schematics
-layout-leaves: $(LEAVES:%=$(LAYOUT)/lvs/%.spice)
+layout-check: layout
+	signoff run signoff/stage_core.toml --only drc,lvs
 
-$(LAYOUT)/lvs/%.spice: $(BUILD)/cells/%.spice | $(LAYOUT)/lvs
-	sed -E '/^C[^ ]* /d' $< >$@
-
-layout-check: layout layout-leaves
-	signoff run signoff/stage_core.toml --only drc,lvs -D leaves=$(LAYOUT)/lvs
-
-# Cs/Cf and (C - 3/4 C)/Cs per side from the extracted netlist (R6)
-layout-ratio: layout layout-leaves
-	signoff extract signoff/stage_core.toml stage_core -D leaves=$(LAYOUT)/lvs
+# Cs/Cf and (C - 3/4 C)/Cs per side from the extracted netlist
+layout-ratio: layout
+	signoff extract signoff/stage_core.toml stage_core
 	$(TCLSH) measure/ratio_post.tcl build/extracted/stage_core.spice
 
 layout-png: doc/stage_core.png
@@ -119,7 +112,7 @@ layout-png: doc/stage_core.png
 doc/stage_core.png: $(LAYOUT)/stage_core.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@ 900
 
-$(LAYOUT) $(LAYOUT)/lvs:
+$(LAYOUT):
 	mkdir -p $@
 
 # ------------------------------------------------------------------ tests ---
@@ -136,7 +129,7 @@ test-rtl: | $(BUILD)/rtl
 $(BUILD)/rtl:
 	mkdir -p $@
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
 
 clean:

@@ -137,6 +137,19 @@ echo "opamp_tail_vds_reset_v = $&opamp_tail_reset"
 echo "cmamp_tail_vds_amplify_v = $&cmamp_tail_amplify"
 echo "cmamp_tail_vds_reset_v = $&cmamp_tail_reset"
 
+* The margins hold only at the transient's own levels.  A failed operating
+* point falls back to a transient one that can sit elsewhere, so the largest
+* distance from those levels is a figure of its own.
+let dc_distance = vector(6)
+let dc_distance[0] = abs((v(f1p) + v(f1n)) / 2 - v(level))
+let dc_distance[1] = abs((v(f3p) + v(f3n)) / 2 - v(level))
+let dc_distance[2] = abs((v(o1p) + v(o1n)) / 2 - v(mid_source))
+let dc_distance[3] = abs((v(o3p) + v(o3n)) / 2 - v(mid_source))
+let dc_distance[4] = abs((v(o2p) + v(o2n)) / 2 - v(vgnd1_source))
+let dc_distance[5] = abs((v(o4p) + v(o4n)) / 2 - v(vgnd1_source))
+let dc_point_error = 1e3 * vecmax(dc_distance)
+echo "dc_point_error_mv = $&dc_point_error"
+
 * differential loops
 ac dec 20 1e3 3e9
 let t1 = -(v(r1p) - v(r1n)) / (v(f1p) - v(f1n))

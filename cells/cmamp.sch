@@ -297,9 +297,3 @@ C {lab_pin.sym} -380 2730 0 1 {name=l162 lab=cmc}
 C {lab_pin.sym} -420 2700 0 0 {name=l163 lab=vbp}
 C {lab_pin.sym} -380 2700 0 1 {name=l164 lab=vdd}
 T {returns 50 uA fast} -320 2770 0 0 0.2 0.2 {}
-T {Wire loads} -400 2890 0 0 0.4 0.4 {}
-L 4 -400 2912 2000 2912 {}
-C {capa.sym} -400 3000 0 0 {name=C6 m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} -400 2970 0 0 {name=l165 lab=cmc}
-C {lab_pin.sym} -400 3030 0 0 {name=l166 lab=vss}
-T {wire load estimate} -370 3040 0 0 0.2 0.2 {}

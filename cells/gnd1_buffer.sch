@@ -68,9 +68,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 860 300 0 0 {name=C1 model=cap_mim_m3_1 W=40 L
 C {lab_pin.sym} 860 270 0 0 {name=l21 lab=g1}
 C {lab_pin.sym} 860 330 0 0 {name=l22 lab=vss}
 T {3.2 pF takes the first ns of charge} 940 370 0 0 0.2 0.2 {}
-T {Wire loads} -400 490 0 0 0.4 0.4 {}
-L 4 -400 512 2000 512 {}
-C {capa.sym} -400 600 0 0 {name=C3 m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} -400 570 0 0 {name=l23 lab=g1}
-C {lab_pin.sym} -400 630 0 0 {name=l24 lab=vss}
-T {wire load estimate} -370 640 0 0 0.2 0.2 {}

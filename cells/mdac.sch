@@ -143,23 +143,6 @@ C {lab_pin.sym} 920 520 0 1 {name=l59 lab=reftop_p}
 C {lab_pin.sym} 880 550 0 0 {name=l60 lab=opposite}
 C {lab_pin.sym} 920 580 0 1 {name=l61 lab=top_n}
 C {lab_pin.sym} 920 550 0 1 {name=l62 lab=vss}
-T {---- Wire loads side p ----} 1140 -340 0 0 0.3 0.3 {}
-C {capa.sym} 1200 -250 0 0 {name=CWPTOP m=1 value=20f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1200 -280 0 0 {name=l63 lab=top_p}
-C {lab_pin.sym} 1200 -220 0 0 {name=l64 lab=vss}
-T {wire load estimate} 1230 -260 0 0 0.2 0.2 {}
-C {capa.sym} 1200 -130 0 0 {name=CWPSUM m=1 value=15f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1200 -160 0 0 {name=l65 lab=inp}
-C {lab_pin.sym} 1200 -100 0 0 {name=l66 lab=vss}
-T {wire load estimate} 1230 -140 0 0 0.2 0.2 {}
-C {capa.sym} 1200 -10 0 0 {name=CWPOUT m=1 value=30f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1200 -40 0 0 {name=l67 lab=outn}
-C {lab_pin.sym} 1200 20 0 0 {name=l68 lab=vss}
-T {wire load estimate} 1230 -20 0 0 0.2 0.2 {}
-C {capa.sym} 1200 110 0 0 {name=CWPREF m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1200 80 0 0 {name=l69 lab=reftop_p}
-C {lab_pin.sym} 1200 140 0 0 {name=l70 lab=vss}
-T {wire load estimate} 1230 100 0 0 0.2 0.2 {}
 T {---- Cs side n ----} 1540 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -250 0 0 {name=CSN0 model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -280 0 0 {name=l71 lab=top_n}
@@ -270,23 +253,6 @@ C {lab_pin.sym} 2520 520 0 1 {name=l129 lab=reftop_n}
 C {lab_pin.sym} 2480 550 0 0 {name=l130 lab=opposite}
 C {lab_pin.sym} 2520 580 0 1 {name=l131 lab=top_p}
 C {lab_pin.sym} 2520 550 0 1 {name=l132 lab=vss}
-T {---- Wire loads side n ----} 2740 -340 0 0 0.3 0.3 {}
-C {capa.sym} 2800 -250 0 0 {name=CWNTOP m=1 value=20f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 2800 -280 0 0 {name=l133 lab=top_n}
-C {lab_pin.sym} 2800 -220 0 0 {name=l134 lab=vss}
-T {wire load estimate} 2830 -260 0 0 0.2 0.2 {}
-C {capa.sym} 2800 -130 0 0 {name=CWNSUM m=1 value=15f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 2800 -160 0 0 {name=l135 lab=inn}
-C {lab_pin.sym} 2800 -100 0 0 {name=l136 lab=vss}
-T {wire load estimate} 2830 -140 0 0 0.2 0.2 {}
-C {capa.sym} 2800 -10 0 0 {name=CWNOUT m=1 value=30f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 2800 -40 0 0 {name=l137 lab=outp}
-C {lab_pin.sym} 2800 20 0 0 {name=l138 lab=vss}
-T {wire load estimate} 2830 -20 0 0 0.2 0.2 {}
-C {capa.sym} 2800 110 0 0 {name=CWNREF m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 2800 80 0 0 {name=l139 lab=reftop_n}
-C {lab_pin.sym} 2800 140 0 0 {name=l140 lab=vss}
-T {wire load estimate} 2830 100 0 0 0.2 0.2 {}
 T {---- HI comparator network, C2 on side p ----} 3140 -340 0 0 0.3 0.3 {}
 T {The CM caps pull both nodes down as the input CM rises, so the PMOS inputs sit near g1.} 3260 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -250 0 0 {name=C1HIP0 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
@@ -330,10 +296,6 @@ C {lab_pin.sym} 3220 1040 0 1 {name=l163 lab=hi_p}
 C {lab_pin.sym} 3180 1070 0 0 {name=l164 lab=cmp_reset}
 C {lab_pin.sym} 3220 1100 0 1 {name=l165 lab=g1}
 C {lab_pin.sym} 3220 1070 0 1 {name=l166 lab=vss}
-C {capa.sym} 3200 1230 0 0 {name=CWHIP m=1 value=3f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 3200 1200 0 0 {name=l167 lab=hi_p}
-C {lab_pin.sym} 3200 1260 0 0 {name=l168 lab=vss}
-T {wire load estimate} 3230 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 -250 0 0 {name=C1HIN0 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3500 -280 0 0 {name=l169 lab=hi_n}
 C {lab_pin.sym} 3500 -220 0 0 {name=l170 lab=vinn}
@@ -375,10 +337,6 @@ C {lab_pin.sym} 3520 1040 0 1 {name=l191 lab=hi_n}
 C {lab_pin.sym} 3480 1070 0 0 {name=l192 lab=cmp_reset}
 C {lab_pin.sym} 3520 1100 0 1 {name=l193 lab=g1}
 C {lab_pin.sym} 3520 1070 0 1 {name=l194 lab=vss}
-C {capa.sym} 3500 1230 0 0 {name=CWHIN m=1 value=3f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 3500 1200 0 0 {name=l195 lab=hi_n}
-C {lab_pin.sym} 3500 1260 0 0 {name=l196 lab=vss}
-T {wire load estimate} 3530 1220 0 0 0.2 0.2 {}
 T {---- LO comparator network, C2 on side n ----} 3840 -340 0 0 0.3 0.3 {}
 T {The CM caps pull both nodes down as the input CM rises, so the PMOS inputs sit near g1.} 3960 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 -250 0 0 {name=C1LOP0 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
@@ -422,10 +380,6 @@ C {lab_pin.sym} 3920 1040 0 1 {name=l219 lab=lo_p}
 C {lab_pin.sym} 3880 1070 0 0 {name=l220 lab=cmp_reset}
 C {lab_pin.sym} 3920 1100 0 1 {name=l221 lab=g1}
 C {lab_pin.sym} 3920 1070 0 1 {name=l222 lab=vss}
-C {capa.sym} 3900 1230 0 0 {name=CWLOP m=1 value=3f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 3900 1200 0 0 {name=l223 lab=lo_p}
-C {lab_pin.sym} 3900 1260 0 0 {name=l224 lab=vss}
-T {wire load estimate} 3930 1220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 -250 0 0 {name=C1LON0 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4200 -280 0 0 {name=l225 lab=lo_n}
 C {lab_pin.sym} 4200 -220 0 0 {name=l226 lab=vinn}
@@ -467,7 +421,3 @@ C {lab_pin.sym} 4220 1040 0 1 {name=l247 lab=lo_n}
 C {lab_pin.sym} 4180 1070 0 0 {name=l248 lab=cmp_reset}
 C {lab_pin.sym} 4220 1100 0 1 {name=l249 lab=g1}
 C {lab_pin.sym} 4220 1070 0 1 {name=l250 lab=vss}
-C {capa.sym} 4200 1230 0 0 {name=CWLON m=1 value=3f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 4200 1200 0 0 {name=l251 lab=lo_n}
-C {lab_pin.sym} 4200 1260 0 0 {name=l252 lab=vss}
-T {wire load estimate} 4230 1220 0 0 0.2 0.2 {}

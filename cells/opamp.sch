@@ -258,29 +258,3 @@ C {lab_pin.sym} 1300 1770 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 1300 1830 0 1 {name=l108 lab=ob}
 C {lab_pin.sym} 1260 1800 0 0 {name=l109 lab=vcl}
 C {lab_pin.sym} 1300 1800 0 1 {name=l110 lab=vss}
-T {Wire loads} -400 1990 0 0 0.4 0.4 {}
-L 4 -400 2012 2000 2012 {}
-C {capa.sym} -400 2100 0 0 {name=C4 m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} -400 2070 0 0 {name=l111 lab=outp}
-C {lab_pin.sym} -400 2130 0 0 {name=l112 lab=vss}
-T {wire load estimate} -370 2140 0 0 0.2 0.2 {}
-C {capa.sym} 20 2100 0 0 {name=C5 m=1 value=10f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 20 2070 0 0 {name=l113 lab=outn}
-C {lab_pin.sym} 20 2130 0 0 {name=l114 lab=vss}
-T {wire load estimate} 50 2140 0 0 0.2 0.2 {}
-C {capa.sym} 440 2100 0 0 {name=C6 m=1 value=5f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 440 2070 0 0 {name=l115 lab=oa}
-C {lab_pin.sym} 440 2130 0 0 {name=l116 lab=vss}
-T {wire load estimate} 470 2140 0 0 0.2 0.2 {}
-C {capa.sym} 860 2100 0 0 {name=C7 m=1 value=5f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 860 2070 0 0 {name=l117 lab=ob}
-C {lab_pin.sym} 860 2130 0 0 {name=l118 lab=vss}
-T {wire load estimate} 890 2140 0 0 0.2 0.2 {}
-C {capa.sym} 1280 2100 0 0 {name=C8 m=1 value=5f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1280 2070 0 0 {name=l119 lab=fa}
-C {lab_pin.sym} 1280 2130 0 0 {name=l120 lab=vss}
-T {wire load estimate} 1310 2140 0 0 0.2 0.2 {}
-C {capa.sym} 1700 2100 0 0 {name=C9 m=1 value=5f footprint=1206 device="wire load estimate"}
-C {lab_pin.sym} 1700 2070 0 0 {name=l121 lab=fb}
-C {lab_pin.sym} 1700 2130 0 0 {name=l122 lab=vss}
-T {wire load estimate} 1730 2140 0 0 0.2 0.2 {}

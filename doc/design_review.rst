@@ -35,8 +35,10 @@ schematic at the corner named, through ``signoff sim``.
        0.198 V). The ``residue`` bench prints ``reset_cm_error_mv`` (5 to
        26 mV over the corners against 20 mV), ``amplify_cm_error_mv`` (35
        to 114 mV against 10 mV) and ``cmc_rail_margin_v`` (0.53 V or more).
-       The CM aims are not met; see doc/failures.rst. Narrow mode is not
-       run by this bench.
+       The CM aim during amplification is not met. Residue runs with the CM
+       loop made slower and with a second cmamp show that it moves the
+       residue by less than 0.05 mV, so it is left as it is (design
+       failures, item 9). Narrow mode is not run by this bench.
    * - R2
      - The loop bench saw only the amplify network, had no DC point and no
        reset loop at beta = 1.
@@ -46,7 +48,11 @@ schematic at the corner named, through ``signoff sim``.
        included, and reports the worst. The DC point comes from a 1 Gohm
        element to the summing-node level.
      - ``loop`` bench at every corner in both speeds, printing the DC
-       levels. The ``residue`` bench prints ``reset_error_mv``.
+       levels. Its ``dc_point_error_mv``, the largest distance of the
+       summing nodes and output CM from the transient's levels, is held to
+       20 mV by the project's row ``loop_dc_point``, so that a failed
+       operating point cannot pass its margins. The ``residue`` bench
+       prints ``reset_error_mv``.
    * - R3
      - The previous stage reset before the reference pairs joined the
        summing node, pulling it to -0.36 V.
@@ -54,7 +60,10 @@ schematic at the corner named, through ``signoff sim``.
      - The delayed phases rise about 8 ns after the advanced ones, after
        decision and steering; the rising bottom plate switches first.
      - ``residue`` bench prints ``lowest_sum_v`` (stage one's top plates
-       and opamp inputs) at every corner.
+       and opamp inputs) at every corner, and ``delay_a_ns`` and
+       ``delay_b_ns``, the rise of each delayed phase after its advanced
+       phase. The delays were 11.4 ns at ss_hot and are now 7.7 ns at ss
+       and 4.2 ns at ff (design failures, item 12).
    * - R4
      - The noise sum left out S5, the opamp's excess noise and cap low.
      - serious
@@ -73,8 +82,14 @@ schematic at the corner named, through ``signoff sim``.
      - Reference-packet mismatch of seven MIM units fails a residue row on
        fixed seeds about 80 % of the time.
      - serious
-     - The residue row stays nominal; the model is to carry the mismatch.
-     - Comes with the corners and mismatch work and the layout; not built.
+     - The residue row stays nominal and the model is to carry the
+       mismatch. The array is mirrored common-centroid with dummies and
+       identical stubs per unit.
+     - ``make mismatch`` runs the residue and threshold benches on eight
+       fixed seeds at tt (README, section 5). ``measure/ratio.tcl`` reads
+       Cs/Cf and (C - 3/4 C)/Cs per side from the extracted netlist by net,
+       and the row ``capacitor_ratio`` of ``signoff/stage_core.toml`` holds
+       both within 0.02 %.
    * - R7
      - Comparing codes with the pin voltage reads the sampling lag as error.
      - serious
@@ -93,8 +108,11 @@ schematic at the corner named, through ``signoff sim``.
      - The settling budget treated the amplify loop as one pole.
      - serious
      - Opamp targets stated at ss_hot with cap high.
-     - Comes with the corners work; the ``loop`` bench prints the amplify
-       crossover (``opamp_cross_n1``) at every corner now.
+     - ``make settling`` runs the residue bench at ss_hot, ss_cold and
+       ff_cold at 8 MS/s and with a 500 ns clock and prints the change.
+       It is 0.39 mV at ss_hot, over the 0.25 mV budget, 0.12 mV at ss_cold
+       and 0.01 mV at ff_cold on the schematic. The ``loop`` bench prints
+       the amplify crossover (``opamp_cross_n1``) at every corner.
    * - R10
      - A PMOS pair near gnd1 leaves about 0.2 V for its tail at ss, 0 C.
      - serious
@@ -172,22 +190,32 @@ in them. The findings are entered below.
      - Benches probe nets inside stage_core by their schematic paths, which
        an extracted cell would not keep.
      - blocking
-     - Every probed net inside stage_core is to be a port of it.
-     - Comes with the layout of stage_core; not built.
+     - ``spice/stage_core.spice`` brings out top_p, top_n, op_tail and
+       cm_tail as ports, and the loop breaks as port pairs that
+       ``spice/stage.spice`` joins. Every bench probes them at the stage
+       level (``xs1.top_p``).
+     - The ``residue``, ``loop``, ``noise`` and ``sine`` benches run on the
+       extracted stage_core in CI and print their probe figures.
    * - R13
      - A larger Cs or a larger Cc alone cannot bring the opamp noise term
        to its budget.
      - serious
-     - Cc of about 4 pF and a lower excess factor, found from a .noise
-       breakdown by device.
-     - Comes with the corners work; the row stays pending.
+     - The ``noise`` bench ranks the contributors by device. Cc of 4 pF
+       with more input gm, split sinks and several Miller resistors were
+       simulated (design failures, item 14). None met the noise without
+       failing the residue, the loop margins or the operating point, so
+       the first-cut opamp is kept.
+     - ``noise`` bench at every corner in both speeds. The row
+       ``input_noise`` is missed and stays pending.
    * - R14
      - Narrow-mode runs cost about three times a fast one per cycle.
      - serious
      - The narrow power run is shortened and each bench has its own
-       minutes. The narrow sine is to have 8 conversions.
-     - The README's table of minutes per run. The narrow sine is not built
-       yet and is on the pending list.
+       minutes. The narrow sine has 8 conversions whose inputs fall in all
+       three decision regions of stage one.
+     - The project's row ``narrow_sine_error`` (bench ``narrow_sine``,
+       ``minutes = 40``) at every corner, and the README's table of minutes
+       per run.
    * - R15
      - The 17.25 us sine run takes about 49 minutes.
      - serious
@@ -198,5 +226,62 @@ in them. The findings are entered below.
      - A configuration of kind analog that lists stage_core alone cannot
        find its leaves for LVS.
      - minor
-     - That configuration is to list the four leaves.
-     - Comes with the layout of stage_core; not built.
+     - ``signoff/stage_core.toml`` lists the four leaves with no layout of
+       their own.
+     - ``signoff run signoff/stage_core.toml``, LVS item.
+
+4. Repairs after the first cut
+------------------------------
+
+The first cut was read again once it ran at every corner. The faults found
+then are entered below in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S5
+     - Co-simulating ``adc_correct`` with d_cosim cost 2.5 times the
+       converter's transient time.
+     - serious
+     - The sine bench records the 19 decision bits, samples them at each
+       clk edge and replays them into the same RTL in Icarus.
+     - ``tests/test_replay.tcl`` (known codes, late decisions, missing and
+       garbled vectors); ``sine`` bench in CI.
+   * - S6
+     - KLU took twice the Newton iterations of the default solver on the
+       converter transient.
+     - minor
+     - Each bench uses the solver that was faster when timed at tt.
+     - Design failures, item 13.
+   * - S7
+     - Stage two's comparators latched on the edge that opens its S3, and
+       their kickback moved stage one's output by about 4 mV as it was
+       sampled. On the extracted core this read as 3 mV of residue error.
+     - serious
+     - The latch clock passes two long-channel inverters, 0.5 to 1 ns
+       after S3 opens.
+     - ``residue`` bench at every corner. The planted fault
+       ``latch_on_sample_edge`` takes the delay out and must fail
+       ``residue_error``.
+   * - S8
+     - The loop bench printed margins from a fallen-back operating point,
+       with the summing node up to 0.45 V off, when a resized opamp made
+       source stepping fail.
+     - serious
+     - The bench prints the distance of its DC levels from the transient's.
+     - The project's row ``loop_dc_point``, at most 20 mV.
+   * - S9
+     - Stage one's drawn core could drift from its capacitor ratios through
+       wiring across Cf (S5's source and drain metal).
+     - serious
+     - Two metal2 trim strips under the input and reference buses restore
+       Cs/Cf and the packet in the extraction.
+     - Row ``capacitor_ratio`` of ``signoff/stage_core.toml``. The planted
+       fault ``layout_missing_via`` leaves one Cs unit's top-plate via out
+       and must fail LVS.

@@ -87,10 +87,13 @@ The row stays pending.
 -----------------------------------------
 
 The output common mode is 45 mV from VDD/2 a quarter into amplification at
-tt against the 10 mV aim of the review. The CM loop slews 0.55 V through the
-Miller capacitors and its load on about 220 uA per side and overshoots. It
-is within 10 mV by the end of the phase. A class-AB output stage or more
-output current is the likely fix; it is left open.
+tt against the 10 mV aim of the review, and up to 114 mV at ss_cold. The CM
+loop slews 0.55 V through the Miller capacitors and its load on about
+220 uA per side and overshoots. It settles about 25 ns before the end of
+the phase. A residue run with 1 pF added on cmc, which raised the CM error
+to 150 to 219 mV, moved the residue error by less than 0.05 mV at ff_cold,
+ss_hot and ss_cold, and a second cmamp in parallel cut the CM error by only
+8 to 15 %. The CM error during amplification is therefore left as it is.
 
 10. Sine run past its time limit
 --------------------------------
@@ -126,12 +129,32 @@ drawing 430 mA, so no deck uses bypass now.
 12. Residue error at ff_cold and ss_hot
 ---------------------------------------
 
-The residue error is 1.73 mV at ff_cold and 1.06 mV at ss_hot against the
-1 mV row, and 0.31 mV at tt. It has the same size and opposite sign at plus
-and minus three quarters of full scale, and the zero-input offset is below
-0.02 mV, so the reference packet or the amplify settling falls short at
-those corners rather than the opamp's DC gain, which is 65 dB or more. The
-row stays pending.
+The residue error was 1.73 mV at ff_cold and 1.06 mV at ss_hot against the
+1 mV row, and 0.31 mV at tt, equal and opposite at plus and minus three
+quarters of full scale. Runs of the residue bench with a four times slower
+clock (``make settling``) and with the phase delays printed found two
+causes.
+
+At ss_hot and ss_cold the delayed phases rose 11.4 and 11.0 ns after the
+advanced ones, against 8 ns planned, because the RC of the clock generator
+is high at those corners. The reference packet was steered 3.5 to 3.9 ns
+after the advanced phase, so about 7 ns of the amplify phase was lost, and
+the slow clock cut the error from 1.06 to 0.27 mV at ss_hot. The delay
+resistors were shortened from 45.5 to 28.5 um, which gives 7.7 ns at ss and
+4.2 ns at ff.
+
+At ff_cold the slow clock changed nothing. Stage two's comparators latched
+on the edge that opens its S3, and their kickback moved stage one's output
+by about 4 mV, in proportion to the output, at the instant the residue is
+read. What stage two held on its Cs was within 0.3 mV. Two long-channel
+inverters in stage_logic now delay the latch by 0.5 to 1 ns after S3 opens.
+The residue error is now 0.14 mV at tt, 0.18 mV at ss_hot, 0.17 mV at
+ss_cold and 0.21 mV at ff_cold on the schematic.
+
+An earlier fix held S4 and the latch until the delayed phase fell, through
+NOR gates. It gave the same residue, but the transient took 4 to 19 times
+the Newton iterations and stopped with a time step too small in the slow
+clock run at ss_hot, so it was dropped.
 
 13. Sparse solver against KLU
 -----------------------------
@@ -146,3 +169,42 @@ with KLU against 340 s and gave the same cycle counts, so it keeps KLU too.
 The power bench took 245 s with KLU against 233 s in fast mode and 776 s
 against 215 s in narrow mode, with the same power to 0.05 %, so it uses the
 default solver. These times were taken with seven runs sharing 8 cores.
+
+14. Opamp noise term not brought to its budget
+----------------------------------------------
+
+The opamp term of the noise row is 177 to 198 uV over the corners and
+speeds, so input_noise reads 224 to 250 uV against 200 uV. A .noise ranking
+by device (printed by the noise bench) shows an excess factor of about 11.
+At tt in fast mode the two NMOS sinks give 90 uV each at the input, about
+half of it 1/f, then the output NMOS (55 uV each), the input pair (41 uV
+each), the Miller resistors (37 uV each) and the output PMOS. More than half
+of the term lies above 100 MHz. About 40 sizings were simulated, and every
+one that met the noise failed another row.
+
+- A Miller capacitor of 4 pF alone gives 180 uV. With a 350 ohm Miller
+  resistor, a 1 pF capacitor across the outputs, a 900 uA tail and a wider
+  pair it gives 112 uV at tt, but the residue error at ss_cold rises to 1.9
+  to 4.1 mV. The first stage slews the CM step through 4 pF on the 93 uA of
+  its PMOS loads, which takes about 21 ns.
+- The sinks mirror cmamp's diode, so a change of their density or length
+  moves the output CM by about 4.5 mV per percent unless cmamp's replica
+  follows. Stacked or longer sinks cut their 1/f noise four times, but put
+  a pole and more gate area on cmc, and the reset and CM margins fell to
+  11 to 44 degrees.
+- One Miller resistor cannot suit both speeds, because 1/gm of the output
+  stage is about 400 ohm in fast mode and 1.2 kohm in narrow mode.
+- A sink split into a fixed long-channel part and a smaller CM-controlled
+  part reached 87 to 109 uV, but latched with the outputs at the rail at ss
+  whenever the fixed part exceeded the load current.
+- A wider pair or a tail of 700 to 900 uA made the loop bench's operating
+  point fail at ss in fast mode. ngspice then fell back to a transient
+  operating point with the summing node 0.1 to 0.45 V off, and the bench
+  still printed margins. The loop bench now prints the distance of its DC
+  levels from the transient's, held to 20 mV by a row of the project.
+
+The opamp is kept at the first-cut sizes, and the row stays pending. The
+next attempt is to double the PMOS load current, which the slew needs in
+any case, add a fixed sink of about 0.7 of it beside a smaller CM-controlled
+sink with cmamp's replica scaled to match, and make the Miller resistor
+track 1/gm of the output stage.

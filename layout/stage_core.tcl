@@ -443,8 +443,28 @@ foreach side {p n} {
             if {$xs eq "" && $rl ni {X Y}} continue
             set xb $BX($side,[expr {$rl in {X Y} ? "Z" : $rl}])
             set xa [expr {$side eq "p" ? $XM - 0.3 : $XM + 0.3}]
-            R metal2 [expr {min($xa, $xb - 0.2)}] [expr {$BY($c,$rl) - 0.2}] [expr {max($xa, $xb + 0.2)}] [expr {$BY($c,$rl) + 0.2}]
-            V v2 $xb $BY($c,$rl)
+            set yb $BY($c,$rl)
+            if {$rl eq "O"} {
+                # The output track passes under the top-plate buses in metal1,
+                # below a vss plate from Z to Z2 that merges with the X and Z
+                # tracks on either side.  Crossing them in metal2 put 0.7 fF
+                # from each of top and reftop onto the own output (0.3 fF
+                # remain), which no ratio counts and which for reftop moves
+                # with the steering of the reference pair.
+                set sg [expr {$side eq "p" ? 1.0 : -1.0}]
+                set xz $BX($side,Z); set xz2 $BX($side,Z2)
+                set xj [expr {$xz + $sg * 1.0}]
+                R metal2 [expr {min($xa, $xj)}] [expr {$yb - 0.2}] [expr {max($xa, $xj)}] [expr {$yb + 0.2}]
+                V v1 $xj $yb
+                R metal1 [expr {min($xj, $xb)}] [expr {$yb - 0.15}] [expr {max($xj, $xb)}] [expr {$yb + 0.15}]
+                V v1 $xb $yb
+                R metal2 [expr {min($xz, $xz2) - 0.2}] [expr {$yb - 0.9}] [expr {max($xz, $xz2) + 0.2}] [expr {$yb + 0.9}]
+                V v2 $xz $yb; V v2 $xz2 $yb
+                lappend TRK([tk $xz]) $yb; lappend TRK([tk $xz2]) $yb
+            } else {
+                R metal2 [expr {min($xa, $xb - 0.2)}] [expr {$yb - 0.2}] [expr {max($xa, $xb + 0.2)}] [expr {$yb + 0.2}]
+            }
+            V v2 $xb $yb
             lappend TRK([tk $xb]) $BY($c,$rl)
         }
     }
@@ -459,7 +479,9 @@ foreach nm {g1 s3 s4 s5 own opposite cmp_reset xtop hi lo threshold} {
 }
 set TRACKOUT [expr {$BUSOUT - 1.5 * $k}]
 dict set NET p,xtop top_n; dict set NET n,xtop top_p
-dict set NET p,hi hi_p; dict set NET n,hi hi_n; dict set NET p,lo lo_p; dict set NET n,lo lo_n
+# The n side mirrors the p side's hi comparator with its lo one (lo_n has
+# the threshold capacitor, as hi_p has), so its hi and lo tracks swap.
+dict set NET p,hi hi_p; dict set NET n,hi lo_n; dict set NET p,lo lo_p; dict set NET n,lo hi_n
 foreach nm {g1 s3 s4 s5 own opposite cmp_reset threshold} { dict set NET p,$nm $nm; dict set NET n,$nm $nm }
 
 # Track x of a net on a side
@@ -496,18 +518,30 @@ set ytop -2.0
 foreach {nm d gn s w} $SW {
     # width and length from the netlist (the table's w is the drawn default)
     set w [lsize mdac M${nm}P w]; set l [lsize mdac M${nm}P l]
-    set len [expr {0.62 + $l}]
     set y0 [expr {$ytop - [mos_above $w]}]
+    # The n switch is the mirror image of the p one, so that its terminal
+    # lines cross the same tracks.
     foreach side {p n} {
-        set x0 [expr {$side eq "p" ? [cx 0] + 3.0 : [mx [expr {[cx 0] + 3.0}]] - $len}]
-        set m [mos n $x0 $y0 [lsize mdac M${nm}[string toupper $side] w] $l 1]
-        foreach term {d g s} net [list [swnet $side $d] [swnet $side $gn] [swnet $side $s]] {
+        set MIR [expr {$side eq "n"}]
+        set m [mos n [expr {[cx 0] + 3.0}] $y0 [lsize mdac M${nm}[string toupper $side] w] $l 1]
+        foreach term {d g s b} net [list [swnet $side $d] [swnet $side $gn] [swnet $side $s] vss] {
             lassign [dict get $m $term] px py
-            tie $px $py [tx $side $net]
+            set xt [expr {$term eq "b" ? $BX($side,Z) : [tx $side $net]}]
+            if {$term eq "d" && $d eq "out"} {
+                # S5's output line runs in metal1 under a vss strip past the
+                # top-plate buses, as the array's output tracks do
+                R metal1 $BX(p,O) [expr {$py - 0.15}] $px [expr {$py + 0.15}]
+                V v1 $BX(p,O) $py; V v2 $BX(p,O) $py
+                lappend TRK([tk $BX(p,O)]) $py
+                R metal2 [expr {$BX(p,Z2) - 0.2}] [expr {$py - 0.2}] [expr {$BX(p,Z) + 0.2}] [expr {$py + 0.2}]
+                V v2 $BX(p,Z) $py; V v2 $BX(p,Z2) $py
+                lappend TRK([tk $BX(p,Z)]) $py; lappend TRK([tk $BX(p,Z2)]) $py
+                continue
+            }
+            tie $px $py [expr {$MIR ? [mx $xt] : $xt}]
         }
-        lassign [dict get $m b] px py
-        tie $px $py $BX($side,Z)
     }
+    set MIR 0
     set ytop [expr {$y0 - 1.25 - 0.6}]
 }
 set SWBOT $ytop
@@ -518,8 +552,8 @@ set SWBOT $ytop
 set CN {
     p hi vinp threshold
     p lo vinp vss
-    n hi vinn vss
-    n lo vinn threshold
+    n hi vinn threshold
+    n lo vinn vss
 }
 set yr [expr {$SWBOT - 3.8}]
 set k 0
@@ -557,14 +591,17 @@ foreach {side nm vin c2} $CN {
     lappend TRK([tk $xt]) $yl
     incr k
 }
-set CNBOT [expr {$yr - 8.2 - 4.2 - 0.6}]
+# (2 um more below the networks' threshold lines, which otherwise couple
+# more to the first top-plate crossing than to the second)
+set CNBOT [expr {$yr - 8.2 - 4.2 - 2.6}]
 
 # Lines across the middle, below the comparator networks, joining the two
 # sides' tracks of the shared nets
 set yl $CNBOT
-# (the two top-plate crossings, top_p and top_n, between vss lines and
-# away from each other)
-foreach {kp kn} {Z Z T xtop g1 g1 threshold threshold s3 s3 s4 s4 s5 s5 own own opposite opposite cmp_reset cmp_reset Z Z xtop T Z Z} {
+# The two top-plate crossings (top_p and top_n) come first, each between
+# vss lines and with two vss lines outside them, so that both see the same
+# neighbours up to the second line; g1 and the gate lines follow below.
+foreach {kp kn} {Z Z Z Z T xtop Z Z xtop T Z Z Z Z g1 g1 threshold threshold s3 s3 s4 s4 s5 s5 own own opposite opposite cmp_reset cmp_reset} {
     set xa $BX(p,$kp); set xb $BX(n,$kn)
     ht $yl [expr {$xa - 0.2}] [expr {$xb + 0.2}]
     V v2 $xa $yl; V v2 $xb $yl
@@ -592,8 +629,8 @@ set MDAC_BOT $yl
 # the refc bus), so that the extracted Cs/Cf stays 2 and (C - 3/4 C)/Cs
 # stays 1/8.  TRIM_CS and TRIM_PK are the strips' lengths (um), set from
 # make layout-ratio; re-set them after a change of the mdac switches.
-set TRIM_CS [expr {[info exists env(TRIM_CS)] ? $env(TRIM_CS) : 21.6}]
-set TRIM_PK [expr {[info exists env(TRIM_PK)] ? $env(TRIM_PK) : 2.7}]
+set TRIM_CS [expr {[info exists env(TRIM_CS)] ? $env(TRIM_CS) : 6.9}]
+set TRIM_PK [expr {[info exists env(TRIM_PK)] ? $env(TRIM_PK) : 0.7}]
 foreach side {p n} {
     # the packet trim first, so that the refc bus stops below the Cs trim
     set y1 [expr {$ARRAY_TOP + 1.5}]
@@ -775,15 +812,15 @@ if {"cmamp" in $PARTS} {
 # Horizontal metal2 lines under the mdac that join the blocks' tracks of the
 # shared nets; each block taps them from its own tracks.
 set yg [expr {$MDAC_BOT - 0.3}]
-# (vssb, a second vss line, lies between the outputs and the loop-break
-# stubs below)
-foreach net {outp vss vgnd1 vbp vdd outn vssb} { set GY($net) $yg; set GX($net) {}; set yg [expr {$yg - 0.7}] }
+# (vssa, vssc and vssb are more vss lines: each output line lies between
+# two of them, and vssb also screens the loop-break stubs below)
+foreach net {vssa outp vss vgnd1 vbp vdd vssc outn vssb} { set GY($net) $yg; set GX($net) {}; set yg [expr {$yg - 0.7}] }
 set GLOBAL_BOT $yg
 proc gtap {net x} {
     V v2 $x $::GY($net)
     lappend ::TRK([tk $x]) $::GY($net)
     lappend ::GX($net) $x
-    if {$net eq "vss"} { gtap vssb $x }
+    if {$net eq "vss"} { foreach extra {vssa vssc vssb} { gtap $extra $x } }
 }
 # ================================================================== opamp ===
 # Sizes come from build/cells/opamp.spice (make netlist), device by device.
@@ -981,7 +1018,12 @@ if {"gnd1" in $PARTS} { foreach n {vss vdd vbp vgnd1} { gtap $n $::NX_G1($n) } }
 set BLK cmamp
 if {"cmamp" in $PARTS} { foreach n {vss vdd vbp vgnd1 outp outn} { gtap $n $::NX_CM($n) } }
 set BLK opamp
-if {"opamp" in $PARTS} { foreach n {vss vdd vbp outp} { gtap $n $::NXL($n) }; gtap outn $::NXR(outn) }
+# The right field's supply tracks reach the global lines as the left ones
+# do, so that amp_inn has the same shields as amp_inp.
+if {"opamp" in $PARTS} {
+    foreach n {vss vdd vbp outp} { gtap $n $::NXL($n) }
+    foreach n {vss vdd vbp outn} { gtap $n $::NXR($n) }
+}
 
 # loop break cm_out / cm_in: the cmamp's cmc track ends, and 0.5 um below it
 # on the same line a metal3 segment (cm_in) runs down past the opamp and
@@ -1018,7 +1060,13 @@ foreach net {vss vdd vgnd1} {
         if {$net ne "vss" || !("mdac" in $PARTS)} { set PORTAT($net) [list metal2 $xa $GY($net)] }
     }
 }
-foreach net {vbp outp outn vssb} {
+# Both output lines span the same x, so that each crosses both sum tracks
+if {[llength $GX(outp)] > 1 && [llength $GX(outn)] > 1} {
+    set both [concat $GX(outp) $GX(outn)]
+    lappend GX(outp) [tcl::mathfunc::min {*}$both] [tcl::mathfunc::max {*}$both]
+    lappend GX(outn) [tcl::mathfunc::min {*}$both] [tcl::mathfunc::max {*}$both]
+}
+foreach net {vbp outp outn vssa vssc vssb} {
     if {[llength $GX($net)] > 1} {
         ht $GY($net) [expr {[tcl::mathfunc::min {*}$GX($net)] - 0.2}] [expr {[tcl::mathfunc::max {*}$GX($net)] + 0.2}]
     }
