@@ -88,7 +88,7 @@ PYTHON_EXE ?= python3
 
 .PHONY: layout layout-png layout-check layout-ratio
 
-layout: $(LAYOUT)/stage_core.gds
+layout: $(LAYOUT)/stage_core.gds $(LAYOUT)/stage_core.spice
 
 # Magic in batch; the script reads the leaf sizes from build/cells and writes
 # stage_core.gds and stage_core.mag into build/layout
@@ -98,6 +98,16 @@ $(LAYOUT)/stage_core.gds: layout/stage_core.tcl $(LEAVES:%=$(BUILD)/cells/%.spic
 	    >$(LAYOUT)/stage_core.log 2>&1 </dev/null
 	@test -s $@ || { tail -20 $(LAYOUT)/stage_core.log; echo "magic wrote no $@"; exit 1; }
 	@grep 'stage_core bbox' $(LAYOUT)/stage_core.log
+
+# Capacitance extraction, then each row of parallel fingers as one device
+# with mult = m = N: the benches run the converter about a third faster
+# than on one instance per finger, with the same nets and junctions.
+$(LAYOUT)/stage_core.spice: $(LAYOUT)/stage_core.gds layout/extract.tcl layout/merge.tcl
+	rm -f $@ $(LAYOUT)/stage_core_flat.spice
+	STAGE_CORE_OUT=$(LAYOUT) magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl \
+	    >$(LAYOUT)/extract.log 2>&1 </dev/null
+	@grep -q 'extract: done' $(LAYOUT)/extract.log || { tail -20 $(LAYOUT)/extract.log; echo "magic extracted no stage_core"; exit 1; }
+	$(TCLSH) layout/merge.tcl $(LAYOUT)/stage_core_flat.spice $@
 
 layout-check: layout
 	signoff run signoff/stage_core.toml --only drc,lvs

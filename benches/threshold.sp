@@ -59,6 +59,11 @@ xbias_sink8 ib8 vdd ib_sink
 vsink vdd ib 0.8
 .ends ib_sink
 
+* Gear integration: with the default trapezoidal rule, the latch outputs
+* rang and every decision of one conversion flipped at once as trk fell,
+* on seven of eight mismatch seeds.
+.option method = gear
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -208,3 +208,40 @@ next attempt is to double the PMOS load current, which the slew needs in
 any case, add a fixed sink of about 0.7 of it beside a smaller CM-controlled
 sink with cmamp's replica scaled to match, and make the Miller resistor
 track 1/gm of the output stage.
+
+15. Residue error and offset of the first extracted core
+--------------------------------------------------------
+
+The first extraction of stage_core read 3.1 mV of residue error at tt with
+the old comparator clock, the same with a 500 ns clock, so the error was
+static. It came from stage two's comparator kickback (item 12), which the
+extracted wiring makes larger. With the latch delay it fell to 0.71 mV at
+tt and 0.90 mV at ff_cold, with a zero-input offset of -1.0 to -1.5 mV and
+errors of the same sign at plus and minus three quarters.
+
+The extraction showed the two summing-node groups seeing different
+couplings. g1 coupled 14.5 fF to the p group and 2.7 fF to the n group,
+and vss, the threshold and cmp_reset lines and the outputs also differed
+by 1 to 11 fF. The n-side switches and comparator networks were shifted
+copies of the p side instead of mirror images, and the output lines ran
+beside different neighbours. The n side is now drawn as the mirror of the
+p side, each crossing line lies between vss lines, and both output lines
+have vss on both sides. The offset is now -0.3 to -0.4 mV and the residue
+error 0.12 to 0.50 mV over the corners.
+
+The rest comes from couplings that the ratio script does not count, at
+about 0.6 mV per fF: the comparator input networks to the top plates, the
+input track across the summing and reference buses (0.7 fF each) and the
+reference top plate to its own output (0.27 fF).
+
+16. Decisions flipping together in the threshold bench
+------------------------------------------------------
+
+On seven of eight mismatch seeds, the threshold bench read every decision
+of one conversion inverted, in stage one and the back end at once, at the
+instant trk fell, and the latch outputs rang by 10 mV every half nanosecond
+after it. The same run with Gear integration decided every conversion
+monotonically, so the flip is an artifact of the trapezoidal rule at the
+driver's fast edge. The threshold bench uses Gear integration. The sine
+bench, which keeps the trapezoidal rule, checks that no decision bit is
+near mid-rail at a clock edge and compares every code with its sample.
