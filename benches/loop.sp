@@ -79,12 +79,12 @@ xd4 in4p in4n o4p o4n f4p f4n r4p r4n co4 ca4 g1_4 sh4 vdd vdd 0 0 ib4 vgnd1 vdd
 xl4 o4n o4p b42 b41 b40 0 0 vdd vdd vgnd1 vdd vss backend
 
 * The operating point can settle in a second state with every output near
-* 0.46 V and S5 open (ss_hot), and gmin stepping fails at every corner.
-* Source stepping, which powers the circuit up as a ramp would, and these
-* starting values lead it to the working one.  On the extracted core 50
-* steps failed at tt and ss_cold and ngspice fell back to a transient
-* operating point 175 to 375 mV away, while 100 steps converge everywhere.
-.option itl1 = 1000 gminsteps = 0 srcsteps = 100
+* 0.46 V and S5 open (ss_hot).  ngspice tries dynamic gmin stepping first
+* and source stepping after it, which powers the circuit up as a ramp
+* would, and these starting values lead both to the working state.  Either
+* one alone failed at some corner on the extracted core, and ngspice then
+* fell back to a transient operating point 175 to 380 mV away.
+.option itl1 = 1000 srcsteps = 100
 .nodeset v(o1p) = {vdd / 2} v(o1n) = {vdd / 2} v(o3p) = {vdd / 2} v(o3n) = {vdd / 2}
 .nodeset v(o2p) = {vgnd1} v(o2n) = {vgnd1} v(o4p) = {vgnd1} v(o4n) = {vgnd1}
 .nodeset v(f1p) = {sum_level} v(f1n) = {sum_level} v(f3p) = {sum_level} v(f3n) = {sum_level}

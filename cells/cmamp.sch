@@ -238,7 +238,7 @@ C {lab_pin.sym} 1720 2070 0 1 {name=l133 lab=tail}
 C {lab_pin.sym} 1720 2130 0 1 {name=l134 lab=dref}
 C {lab_pin.sym} 1680 2100 0 0 {name=l135 lab=ref}
 C {lab_pin.sym} 1720 2100 0 1 {name=l136 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -400 2400 0 0 {name=M8 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -400 2400 0 0 {name=M8 W=18 L=0.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -247,7 +247,7 @@ C {lab_pin.sym} -380 2430 0 1 {name=l138 lab=ya}
 C {lab_pin.sym} -420 2400 0 0 {name=l139 lab=vcn}
 C {lab_pin.sym} -380 2400 0 1 {name=l140 lab=vss}
 T {opamp cascode finger density} -320 2470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 20 2400 0 0 {name=M9 W=7.24 L=0.35 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 20 2400 0 0 {name=M9 W=10.86 L=0.35 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -255,7 +255,7 @@ C {lab_pin.sym} 40 2370 0 1 {name=l141 lab=ya}
 C {lab_pin.sym} 40 2430 0 1 {name=l142 lab=vss}
 C {lab_pin.sym} 0 2400 0 0 {name=l143 lab=cmc}
 C {lab_pin.sym} 40 2400 0 1 {name=l144 lab=vss}
-T {two sink fingers, 2 % wide to center the CM over corners} 100 2470 0 0 0.2 0.2 {}
+T {three sink fingers, 2 % wide to center the CM over corners. The third lifts the cmc pole for the narrow-mode CM loop.} 100 2470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 2400 0 0 {name=M10 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -288,7 +288,7 @@ C {lab_pin.sym} 1720 2370 0 1 {name=l157 lab=yc}
 C {lab_pin.sym} 1720 2430 0 1 {name=l158 lab=vss}
 C {lab_pin.sym} 1680 2400 0 0 {name=l159 lab=dref}
 C {lab_pin.sym} 1720 2400 0 1 {name=l160 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -400 2700 0 0 {name=M16 W=20 L=0.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -400 2700 0 0 {name=M16 W=30 L=0.5 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -296,4 +296,4 @@ C {lab_pin.sym} -380 2670 0 1 {name=l161 lab=vdd}
 C {lab_pin.sym} -380 2730 0 1 {name=l162 lab=cmc}
 C {lab_pin.sym} -420 2700 0 0 {name=l163 lab=vbp}
 C {lab_pin.sym} -380 2700 0 1 {name=l164 lab=vdd}
-T {returns 50 uA fast} -320 2770 0 0 0.2 0.2 {}
+T {returns 75 uA fast, the diode current} -320 2770 0 0 0.2 0.2 {}
