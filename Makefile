@@ -72,12 +72,13 @@ CROSSING_BENCHES := residue loop noise threshold cmsweep startup
 
 crossings: $(CROSSINGS:%=crossing-%)
 
-# One corner's benches in turn; make -j4 crossings runs the corners side by side
+# One corner's benches in turn; make -j4 crossings runs the corners side by side.
+# A missed row fails the corner only after its other benches have run.
 crossing-%: netlist layout
-	@for bench in $(CROSSING_BENCHES); do \
+	@status=0; for bench in $(CROSSING_BENCHES); do \
 	    signoff sim crossings/adc.toml $$bench --corner $* \
-	        --out $(BUILD)/crossings/$$bench.$* || exit 1; \
-	done
+	        --out $(BUILD)/crossings/$$bench.$* || status=1; \
+	done; exit $$status
 
 # ----------------------------------------------------------------- layout ---
 

@@ -54,8 +54,8 @@ let high = restore_amplify[count - 1]
 echo "restore_amplify_high_ma = $&high"
 let high = restore_reset[count - 1]
 echo "restore_reset_high_ma = $&high"
-let tail_amplify = v(vdd) - v(xcma.tail)
-let tail_reset = v(vdd) - v(xcmr.tail)
+let tail_amplify = v(vdd) - v(tail_cma)
+let tail_reset = v(vdd) - v(tail_cmr)
 let least = vecmin(tail_amplify)
 echo "cmamp_tail_vds_min_amplify_v = $&least"
 let least = vecmin(tail_reset)

@@ -3,8 +3,8 @@ threshold bench
 * threshold.sp : decision thresholds of stage one and the back end
 * -----------------------------------------------------------------------------
 * Stage one and the back end share one opamp-reset driver.  After three
-* warm-up conversions the input steps through five windows of 16 levels,
-* 0.008 VDD/2 apart and +-0.06 VDD/2 wide, centred on the five ideal
+* warm-up conversions the input steps through five windows of 32 levels,
+* 0.008 VDD/2 apart and +-0.124 VDD/2 wide, centred on the five ideal
 * thresholds -VDD/4, -VDD/8, 0, +VDD/8 and +VDD/4 (differential), in fast
 * mode.
 
@@ -29,7 +29,7 @@ rclk clk_source clk 50
 * input level in units of VDD/2, changed while the driver holds vgnd1
 bindex index 0 v = floor((time - 20n) / {period}) - 3
 blevel level 0 v = v(index) < 0 ? 0 :
-+ -0.5 + 0.25 * floor(v(index) / 16) - 0.06 + 0.008 * (v(index) - 16 * floor(v(index) / 16))
++ -0.5 + 0.25 * floor(v(index) / 32) - 0.124 + 0.008 * (v(index) - 32 * floor(v(index) / 32))
 
 * opamp-reset driver
 bdrvp drvp 0 v = {vgnd1} + ({vdd} / 2 + v(level) * {vdd} / 4 - {vgnd1}) * 0.5 * (1 + tanh(20 * (v(trk) - {vdd} / 2)))
@@ -78,5 +78,5 @@ let t9_1 = v(t9_1)
 let t9_0 = v(t9_0)
 wrdata threshold.txt clk level t1 t0 t9_2 t9_1 t9_0
 .endc
-.tran 0.5n {86 * period}
+.tran 0.5n {166 * period}
 .end

@@ -285,3 +285,28 @@ then are entered below in the same form.
      - Row ``capacitor_ratio`` of ``signoff/stage_core.toml``. The planted
        fault ``layout_missing_via`` leaves one Cs unit's top-plate via out
        and must fail LVS.
+   * - S10
+     - With one device per drawn finger, the extracted core made the
+       converter transients twice as slow, and the sine run passed its 70
+       minutes.
+     - blocking
+     - ``make layout`` extracts the core in Magic and merges parallel
+       fingers into one device with ``m`` and ``mult``
+       (``layout/merge.tcl``). The adc configuration simulates that
+       netlist, which signoff matches against the schematic.
+     - ``tests/test_merge.tcl`` (turned fingers, sizes that must stay
+       apart, garbled and missing input). Design failures, item 17.
+   * - S11
+     - The wiring on cmc of the extracted core took the narrow-mode CM
+       margin to 49.2 degrees at ff_cold.
+     - serious
+     - cmamp's diode, its cascode and its return source have three
+       fingers, which raises the cmc pole by half.
+     - Row ``cm_phase_margin`` on the extracted core at every corner in
+       both speeds. Design failures, item 19.
+   * - S12
+     - Source stepping alone failed on the extracted core at some corners,
+       and the loop bench fell back to a transient operating point.
+     - serious
+     - Dynamic gmin stepping first, then source stepping in 100 steps.
+     - The project's row ``loop_dc_point``. Design failures, item 18.

@@ -245,3 +245,76 @@ monotonically, so the flip is an artifact of the trapezoidal rule at the
 driver's fast edge. The threshold bench uses Gear integration. The sine
 bench, which keeps the trapezoidal rule, checks that no decision bit is
 near mid-rail at a clock edge and compares every code with its sample.
+
+17. Extracted converter too slow for the sine run
+-------------------------------------------------
+
+With the extracted core in all eight stages the 128-conversion sine run at
+tt had not finished after its 70 minutes in CI, against 32 minutes on the
+schematic. Magic writes every finger as its own device, so each core held
+221 transistors where the schematic has 61 with nf. On the same 1.5 us of
+the sine deck at tt, one device per finger took 8.1 minutes, the schematic
+4.1 and the extraction with parallel fingers merged 5.1. The merged netlist
+gave the same stage-one top plate within 0.04 mV and the same decisions.
+make layout now extracts the core in Magic and merges each group of
+parallel fingers into one device with m and mult set to the count
+(layout/merge.tcl), and the benches simulate that netlist. mult keeps the
+kit's mismatch sigma at that of the whole group. A 4 ns maximum time step
+was also tried and rejected, because it moved the top plate by 0.4 mV and
+flipped late decisions.
+
+18. Loop bench operating point on the extracted core
+----------------------------------------------------
+
+Source stepping in 50 steps failed on the extracted core at tt in narrow
+mode and at ss_cold in both speeds. ngspice fell back to a transient
+operating point with the summing node 0.28 to 0.47 V off, and the DC-point
+row read 175 to 375 mV. With 100 steps it then failed at ss_hot in fast
+mode (380 mV). Dynamic gmin stepping, which the bench had switched off,
+converged there. The bench now lets ngspice try gmin stepping first and
+source stepping in 100 steps after it, and the DC-point row reads 2.2 to
+13.0 mV at every corner in both speeds.
+
+19. CM loop phase margin in narrow mode on the extracted core
+-------------------------------------------------------------
+
+The extracted core read 49.2 degrees of CM-loop phase margin at ff_cold and
+49.9 degrees at tt in narrow mode, against 57.4 degrees on the schematic.
+Removing the extracted capacitance of one net at a time at ff_cold showed
+that the 157 fF of wiring on cmc (cm_out and cm_in) cost 4.1 degrees, and
+no other net more than 1.3 degrees. cmc is cmamp's diode node, and its pole
+falls with the quarter bias of narrow mode. The attempts, each at ff_cold
+in narrow mode, were as follows.
+
+- A sense capacitor to ground of 20 and 22 um instead of 17 um lowered the
+  crossover from 16 to 13 MHz, and gave only 49.9 degrees.
+- Feed-forward capacitors of 6 um instead of 7 um gave 48.7 degrees.
+- A Miller capacitor 20 % larger gave 54.0 degrees, but it slows the fast
+  mode, where stage one's settling is already the larger part of the
+  residue error at ss_hot.
+- A Miller resistor of 12 um instead of 8 um gave 53.1 degrees, with the
+  residue error at ss_hot rising from 0.12 to 0.73 mV. The opamp margin of
+  the stage-eight reset network in fast mode then fell to 23.8 degrees at
+  ss_cold. 16 um gave 57.0 degrees in the CM loop.
+
+The fix raises the cmc pole itself. cmamp's diode (M9), its cascode (M8)
+and the source that returns the reference current (M16) have three fingers
+instead of two, so the diode carries 75 uA instead of 50 uA in fast mode
+at the same current density, which keeps the ratio to the opamp's sinks.
+The CM loop gain falls by a third with it. The CM margin is now 59.6 to
+83.4 degrees over the corners and speeds, the opamp margins are unchanged,
+the residue error is 0.03 to 0.52 mV and the output CM a quarter into
+amplification is 106 to 137 mV from VDD/2 (135 mV at tt, against 94 mV
+before, item 9).
+
+20. Threshold bench window narrower than the mismatch spread
+------------------------------------------------------------
+
+On the extracted core the threshold bench failed on five of eight mismatch
+seeds, because stage one's thresholds lay beyond its +-45 mV windows. The
+decisions were monotonic on every seed. Both stage-one thresholds sit 34 to
+45 mV nearer zero than +-VDD/8 at every corner, and mismatch adds a spread
+of 12 to 21 mV, so the windows are now +-93 mV wide with 32 levels each.
+The same runs showed that the cmsweep bench still read cmamp's tail inside
+the cell after the tail became a port, so it failed with an ngspice error
+at every corner. It reads the port now.

@@ -69,7 +69,7 @@ proc threshold::decisions {table vdd warmup} {
     return $result
 }
 
-# Threshold errors in mV, each found within 0.1 VDD/2 of its ideal level
+# Threshold errors in mV, each found within 0.125 VDD/2 of its ideal level
 proc threshold::measure {table vdd {warmup 3}} {
     set decisions [threshold::decisions $table $vdd $warmup]
     set levels [dict get $decisions levels]
@@ -78,7 +78,7 @@ proc threshold::measure {table vdd {warmup 3}} {
         set window {}
         set bits {}
         foreach level $levels bit [dict get $decisions $name] {
-            if {abs($level / 2.0 - $ideal) < 0.05} {
+            if {abs($level / 2.0 - $ideal) < 0.0625} {
                 lappend window $level
                 lappend bits $bit
             }

@@ -10,7 +10,7 @@ source [file join [file dirname [info script]] .. measure threshold.tcl]
 proc synthetic {offsets {flip {}} {period 125e-9}} {
     set vdd 1.5
     set step 1e-9
-    set conversions 83
+    set conversions 163
     set table [dict create time {} clk {} level {}]
     foreach name {t9_0 t0 t9_1 t1 t9_2} { dict set table $name {} }
     set rows [expr {int(($conversions + 3) * $period / $step)}]
@@ -20,8 +20,8 @@ proc synthetic {offsets {flip {}} {period 125e-9}} {
         if {$index < 0} {
             set level 0.0
         } else {
-            set window [expr {$index / 16}]
-            set level [expr {-0.5 + 0.25 * $window - 0.06 + 0.008 * ($index - 16 * $window)}]
+            set window [expr {$index / 32}]
+            set level [expr {-0.5 + 0.25 * $window - 0.124 + 0.008 * ($index - 32 * $window)}]
         }
         set phase [expr {fmod($time, $period)}]
         dict lappend table time $time
@@ -41,13 +41,13 @@ proc synthetic {offsets {flip {}} {period 125e-9}} {
 }
 
 # Known offsets, unequal and of both signs
-set table [synthetic {-20 7 0 -13 31}]
+set table [synthetic {-20 47 0 -13 81}]
 set figures [threshold::measure $table 1.5]
 check::near "back end low threshold" [dict get $figures t9_0_error_mv] -20 3.1
-check::near "stage low threshold" [dict get $figures t0_error_mv] 7 3.1
+check::near "stage low threshold" [dict get $figures t0_error_mv] 47 3.1
 check::near "back end middle threshold" [dict get $figures t9_1_error_mv] 0 3.1
 check::near "stage high threshold" [dict get $figures t1_error_mv] -13 3.1
-check::near "back end high threshold" [dict get $figures t9_2_error_mv] 31 3.1
+check::near "back end high threshold" [dict get $figures t9_2_error_mv] 81 3.1
 
 # The same at a narrow clock
 set figures [threshold::measure [synthetic {0 -30 12 0 0} {} 500e-9] 1.5]
@@ -56,7 +56,7 @@ check::near "narrow back end middle threshold" [dict get $figures t9_1_error_mv]
 
 # Inverted decision, threshold outside its window, missing column
 check::fails "inverted decision fails" {threshold::measure [synthetic {0 0 0 0 0} t1] 1.5} "*falls as the input rises*"
-check::fails "threshold beyond its window fails" {threshold::measure [synthetic {0 0 0 60 0}] 1.5} "*steps 0 times*"
+check::fails "threshold beyond its window fails" {threshold::measure [synthetic {0 0 0 120 0}] 1.5} "*steps 0 times*"
 check::fails "missing bit column fails" {threshold::measure [dict remove [synthetic {0 0 0 0 0}] t9_2] 1.5} "*no column*"
 check::fails "garbled level fails" {
     set table [synthetic {0 0 0 0 0}]
