@@ -310,3 +310,13 @@ then are entered below in the same form.
      - serious
      - Dynamic gmin stepping first, then source stepping in 100 steps.
      - The project's row ``loop_dc_point``. Design failures, item 18.
+   * - S13
+     - Stage one's comparators stay in evaluation while the stage input
+       returns to vgnd1, and a large input step overturns a decision that
+       was already right.
+     - blocking
+     - Not fixed yet. The comparator is to be reset at the delayed phase,
+       with the reference switches and the t outputs driven from its
+       set-reset latch (design failures, item 21).
+     - ``sine`` bench at every corner. The sine rows are missed at tt and
+       ff_cold and stay pending.

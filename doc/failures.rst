@@ -318,3 +318,28 @@ of 12 to 21 mV, so the windows are now +-93 mV wide with 32 levels each.
 The same runs showed that the cmsweep bench still read cmamp's tail inside
 the cell after the tail became a port, so it failed with an ngspice error
 at every corner. It reads the port now.
+
+21. Stage-one decisions flipping as the input returns to vgnd1
+--------------------------------------------------------------
+
+The 128-conversion sine run on the extracted core read 13.7 LSB rms at tt
+and 75.0 LSB at ff_cold, from one code 154 LSB off at tt and three codes
+380 to 540 LSB off at ff_cold. Every other code lay within 2.5 LSB, and the
+slow corners read 1.96 and 1.73 LSB. A rerun of the tt deck to 5.3 us and
+of the ff_cold deck to 3.85 us with stage one's comparator nodes saved
+showed the cause. Both comparators decide within 1.5 ns of their clock
+falling, and their decision is right. The comparator clock stays low for
+the whole amplify phase, so the input pair still drives the latch when the
+driver returns the stage input to vgnd1, about 8 ns after the clock edge at
+tt and 6 ns at ff_cold. The input step at the threshold networks then
+overturns the latch. At tt the low comparator went from 0 to 1 for an input
+of -342 mV, and at ff_cold both went from 1 to 0 for +586 mV, 5 to 7 ns
+after the first decision. The DAC switches follow the comparator's dynamic
+outputs, so the residue of that conversion mixes two decisions.
+
+The rows stay pending. The fix to make next is to return the comparator
+clock high at the delayed phase of the next half period, before the
+previous stage resets, and to drive the reference switches and the t
+outputs from the set-reset latch behind the comparator, which holds
+through reset. The residue, threshold and sine benches must then be run
+again at every corner.

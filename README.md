@@ -153,6 +153,85 @@ differential output noise of .noise in the amplify network integrated from
 1 kHz to 10 GHz, and the S3 and S5 kT/C terms use the capacitor unit read at
 the corner.
 
+### 5.1 Make targets
+
+The runs in the following table are make targets outside CI. Their figures
+are quoted in this section with the commit they ran on.
+
+| Target | What it runs |
+|---|---|
+| `make layout` | stage_core drawn by layout/stage_core.tcl, its GDS, and its Magic extraction with parallel fingers merged (build/layout) |
+| `make layout-check` | DRC and LVS of stage_core through `signoff run signoff/stage_core.toml --only drc,lvs` |
+| `make layout-ratio` | Cs/Cf and the reference packet per side from signoff's extraction |
+| `make layout-png` | doc/stage_core.png from the GDS, with KLayout |
+| `make settling` | residue bench at ss_hot, ss_cold and ff_cold at 8 MS/s and with a 500 ns clock |
+| `make mismatch` | residue and threshold benches on mismatch seeds 1 to 8 at tt |
+| `make crossings` | residue, loop, noise, threshold, cmsweep and startup at the four crossing corners |
+| `make oppoint` | loop bench at ss_cold, for the tail headroom of the opamp and cmamp |
+| `make cmsweep` | opamp and cmamp DC sweep of the output CM |
+
+### 5.2 Mismatch
+
+`make mismatch` ran on commit 2e10c4f with the extracted core, at tt in fast
+mode, on seeds 1 to 8. The stage thresholds (t0, t1) are tolerated up to
++-VDD/8 (187.5 mV) by the 1.5-bit redundancy, and a back-end threshold error
+of VDD/8 is half an LSB of differential nonlinearity. The threshold bench
+steps 6 mV in the threshold's own scale, so each threshold is read to
++-3 mV. The residue error is the row's figure, with the offset removed. No
+row is made of these runs.
+
+| Seed | Residue error (mV) | Offset (mV) | t0 (mV) | t1 (mV) | t9_0 (mV) | t9_1 (mV) | t9_2 (mV) |
+|---|---|---|---|---|---|---|---|
+| 1 | 1.41 | 14.7 | 60 | -36 | 0 | 12 | 0 |
+| 2 | 0.48 | 9.6 | 36 | -54 | -42 | 12 | -12 |
+| 3 | 1.14 | -21.1 | 42 | -42 | -6 | 18 | 12 |
+| 4 | 0.23 | 0.3 | 48 | -60 | -30 | 0 | 12 |
+| 5 | 0.23 | 3.9 | 48 | -12 | 0 | -18 | 0 |
+| 6 | 2.24 | -35.8 | 30 | -12 | -12 | -24 | 6 |
+| 7 | 0.65 | 6.0 | 48 | -42 | 18 | 18 | 12 |
+| 8 | 0.91 | 20.9 | 66 | -6 | -12 | -18 | 0 |
+
+The residue error exceeds 1 mV on three seeds, as the design review
+foresaw for the reference packet (R6). The model is to carry this
+mismatch. Both stage thresholds sit 34 to 45 mV nearer zero than +-VDD/8
+at every corner without mismatch, and the worst seed is 66 mV away, well
+inside the redundancy.
+
+### 5.3 Crossings
+
+`make crossings` ran on commit ea2adf3 (the threshold and cmsweep runs on
+2e10c4f) with the extracted core, at the crossing corners of the
+specification's ranges in the following table.
+
+| Corner | Process | VDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| x_ss_cold | ss | 1.4 V | 0 C | typical |
+| x_ff_hot_low | ff | 1.4 V | 85 C | typical |
+| x_ss_rc_low | ss | 1.4 V | 85 C | low |
+| x_ff_rc_high | ff | 1.6 V | 0 C | high |
+
+The worst figure over both speeds at each corner is given below.
+
+| Figure | Limit | x_ss_cold | x_ff_hot_low | x_ss_rc_low | x_ff_rc_high |
+|---|---|---|---|---|---|
+| Residue error (mV) | 1 | 0.70 | 0.83 | 0.50 | 0.63 |
+| Opamp phase margin (deg) | 55 | 60.7 | 68.0 | **52.2** | 73.5 |
+| Opamp loop gain (dB) | 60 | 74.6 | 61.8 | 68.1 | 65.9 |
+| CM phase margin (deg) | 50 | 59.6 | 64.7 | 56.1 | 65.6 |
+| gnd1 phase margin (deg) | 50 | 52.7 | 58.9 | 52.9 | 57.0 |
+| Loop DC point (mV) | 20 | 12.9 | 14.4 | 9.5 | 8.1 |
+| Input noise at 85 C (uV) | 200 | 233 | 231 | 248 | 222 |
+| Stage thresholds t0, t1 (mV) | 187.5 | +-33.6 | +-39.2 | +-44.8 | +-38.4 |
+| Back-end thresholds (mV) | 187.5 | 0 | 0 | 0 | 0 |
+| Start-up (cycles) | 8 | 2 | 1 | 1 | 1 |
+| cmamp tail Vds (V) | | 0.193 | 0.429 | 0.319 | 0.451 |
+
+The opamp margin at x_ss_rc_low is missed in narrow mode, in stage one's
+reset network, and the case is listed in signoff/pending. The noise row is
+missed at every corner, as in CI. Every other figure is met, and the cmsweep
+bench finds one zero of the restoring current in each wiring at every
+crossing.
+
 Design-review findings and their tests are in doc/design_review.rst, and
 each design failure met is in doc/failures.rst.
 
