@@ -32,9 +32,10 @@ schematic at the corner named, through ``signoff sim``.
        delayed sample phase. S5 closes each output onto its own input.
      - ``make cmsweep`` (bench ``cmsweep`` at ss_cold and ff_cold: one zero
        of the restoring current in each wiring, cmamp tail Vds at least
-       0.198 V). The ``residue`` bench prints ``reset_cm_error_mv`` (5 to
-       26 mV over the corners against 20 mV), ``amplify_cm_error_mv`` (35
-       to 114 mV against 10 mV) and ``cmc_rail_margin_v`` (0.53 V or more).
+       0.193 V). The ``residue`` bench prints ``reset_cm_error_mv`` (13 to
+       33 mV over the corners on the extracted core against 20 mV),
+       ``amplify_cm_error_mv`` (106 to 137 mV against 10 mV) and
+       ``cmc_rail_margin_v`` (0.55 V or more).
        The CM aim during amplification is not met. Residue runs with the CM
        loop made slower and with a second cmamp show that it moves the
        residue by less than 0.05 mV, so it is left as it is (design
@@ -110,8 +111,9 @@ schematic at the corner named, through ``signoff sim``.
      - Opamp targets stated at ss_hot with cap high.
      - ``make settling`` runs the residue bench at ss_hot, ss_cold and
        ff_cold at 8 MS/s and with a 500 ns clock and prints the change.
-       It is 0.39 mV at ss_hot, over the 0.25 mV budget, 0.12 mV at ss_cold
-       and 0.01 mV at ff_cold on the schematic. The ``loop`` bench prints
+       On the extracted core it is 0.47 mV at ss_hot, over the 0.25 mV
+       budget, 0.15 mV at ss_cold and 0.02 mV at ff_cold (README,
+       section 5.4). The ``loop`` bench prints
        the amplify crossover (``opamp_cross_n1``) at every corner.
    * - R10
      - A PMOS pair near gnd1 leaves about 0.2 V for its tail at ss, 0 C.

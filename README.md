@@ -36,34 +36,48 @@ capacitive threshold networks, and its local logic.
 
 ## 2. Results
 
-The figures below come from ngspice on the schematic netlists, since no
-layout has been drawn yet. They are those of one CI run of
-`signoff run signoff/adc.toml` on a clean clone on 8 cores (all four corners,
-both speeds where a row asks for them). The worst value over the corners is
-given in the following table.
+Stage one's core (mdac, opamp, cmamp and gnd1 buffer) is drawn in Magic,
+and its extraction stands in for the core of all eight stages in every
+bench of CI. The comparators, stage logic, clock generator, bias and back
+end are simulated from their schematics. The table gives the worst value
+over the four corners, in both speeds where a row asks for them.
 
-| Row | Limit | Worst | Where | Status |
+The extracted column comes from the CI run of `.ci/run` on a clean clone of
+commit 2e10c4f, which the CI run of the next commit repeated. The schematic
+column comes from `signoff sim --schematic` runs of the residue, loop and
+noise benches on the same circuits. The whole-converter benches were not
+run again on the schematic for these circuits, so their schematic cells
+are empty. The four leaves carry no wire-load capacitors since the core was
+drawn, so the schematic figures are without wiring.
+
+| Row | Limit | Schematic | Extracted core | Status |
 |---|---|---|---|---|
-| Stage-one residue error at 3/4 full scale | at most 1 mV | 1.73 mV | ff_cold | missed (0.31 mV at tt, 0.87 mV at ss_cold, 1.06 mV at ss_hot) |
-| Input-referred noise, .noise and kT/C estimate, 85 C | at most 200 uV | 250 uV | ff_cold, fast | missed in both speeds |
-| Opamp phase margin, worst of four networks | at least 55 deg | 59.5 deg | ss_cold, fast | met |
-| Opamp DC loop gain, amplify networks | at least 60 dB | 65.4 dB | ff_cold, narrow | met |
-| Common-mode loop phase margin | at least 50 deg | 57.4 deg | ff_cold, narrow | met |
-| gnd1 buffer loop phase margin | at least 50 deg | 52.7 deg | ss_cold, narrow | met |
-| Start-up, cycles to every stage CM within 100 mV | at most 8 | 1 | every corner, both runs | met |
-| Sine error at typical, 128 conversions | at most 2 LSB rms | 0.51 LSB | tt | met |
-| Sine error at every corner | at most 3 LSB rms | 1.29 LSB | ss_hot | met (0.48 at ff_cold, 0.81 at ss_cold) |
-| Stage-eight output CM from VDD/2 | at most 100 mV | 9.9 mV | ss_cold | met |
-| Codes against the applied sine, one delay fitted (own row) | at most 3 LSB rms | 1.30 LSB | ss_hot | met |
-| Power at 8 MS/s | at most 26 mW | 18.0 mW | tt | met |
-| Power at 2 MS/s | at most 7 mW | 4.65 mW | tt | met |
+| Stage-one residue error at 3/4 full scale | at most 1 mV | 0.21 mV, ff_cold | 0.52 mV, ss_cold | met |
+| Input-referred noise, .noise and kT/C estimate, 85 C | at most 200 uV | 253 uV, ff_cold fast | 240 uV, ff_cold fast | missed, pending |
+| Opamp phase margin, worst of four networks | at least 55 deg | 57.6 deg, ss_cold fast | 63.0 deg, ff_cold narrow | met |
+| Opamp DC loop gain, amplify networks | at least 60 dB | 65.6 dB, ff_cold narrow | 64.6 dB, ff_cold narrow | met |
+| Common-mode loop phase margin | at least 50 deg | 67.4 deg, ff_cold narrow | 59.6 deg, ff_cold narrow | met |
+| gnd1 buffer loop phase margin | at least 50 deg | 52.6 deg, ss_cold narrow | 53.7 deg, ss_cold narrow | met |
+| Loop bench DC point against the transient (own row) | at most 20 mV | 16.4 mV, ss_cold fast | 13.0 mV, ss_cold fast | met |
+| Start-up, cycles to every stage CM within 100 mV | at most 8 | | 2, ss_cold fast | met |
+| Sine error at typical, 128 conversions | at most 2 LSB rms | | 13.7 LSB, tt | missed, pending |
+| Sine error at every corner | at most 3 LSB rms | | 75.0 LSB, ff_cold | missed, pending (1.96 at ss_hot, 1.73 at ss_cold) |
+| Codes against the applied sine, one delay fitted (own row) | at most 3 LSB rms | | 74.3 LSB, ff_cold | missed, pending (1.24 at ss_hot, 0.87 at ss_cold) |
+| Stage-eight output CM from VDD/2 | at most 100 mV | | 9.3 mV, ss_cold | met |
+| Narrow-mode conversion, 8 codes at 2 MS/s (own row) | at most 3 LSB rms | | 0.56 LSB, ff_cold | met |
+| Power at 8 MS/s | at most 26 mW | | 18.5 mW, tt | met |
+| Power at 2 MS/s | at most 7 mW | | 4.78 mW, tt | met |
 | Model rows and model agreement | | | | the model is not built yet |
 | Logic bench, reset test and flow rows | | | | not built yet |
 
-The sine rows come from the 128-conversion transistor run of a -1 dBFS sine
-at 61/128 of the clock. At tt every code lies within 1.0 LSB of the
-differential voltage held on stage one's Cs. The error is largest at the
-slow corners (1.29 LSB at ss_hot, 0.81 LSB at ss_cold).
+The sine rows fail on a few codes. At tt one code of 128 is 154 LSB off and
+at ff_cold three codes are 380 to 540 LSB off, while every other code lies
+within 2.5 LSB of the voltage held on stage one's Cs. Stage one's
+comparators decide correctly and are then overturned when the stage input
+returns to vgnd1 during amplification (doc/failures.rst, item 21). The
+slow corners, where that return comes later, read 1.96 LSB at ss_hot and
+1.73 LSB at ss_cold. The narrow-mode run converts 8 inputs in all three
+decision regions of stage one within 0.37 to 0.56 LSB rms at every corner.
 
 ## 3. Ports
 
@@ -131,17 +145,21 @@ so they are close to CPU minutes on a loaded machine.
 
 | Bench | Circuit | Runs | Minutes at tt | Longest, corner | Limit |
 |---|---|---|---|---|---|
-| residue | stage one and two, clock generator, bias, driver, 11 cycles | 4 | 0.4 | 0.4 | 20 |
-| loop | four opened stage networks with their loads, .op and five .ac | 8 | 2.7 fast, 2.5 narrow | 2.7, ss_hot | 30 |
-| noise | stage one in amplification, .op, .ac and .noise | 8 | under 0.1 | 0.1 | 10 |
-| startup | whole converter, supply ramp and held-output start | 8 | 3.5 fast, 3.2 narrow | 3.9, ss_cold | 60 |
-| power | whole converter, 12 cycles | 2 | 4.0 fast, 4.2 narrow | tt only | 60 |
-| sine | whole converter, 138 cycles, then adc_correct in Icarus | 4 | 31.9 | 34.3, ss_cold | 70 |
+| residue | stage one and two, clock generator, bias, driver, 11 cycles | 4 | 0.5 | 0.5, ss_cold | 20 |
+| loop | four opened stage networks with their loads, .op and five .ac | 8 | 4.5 fast, 4.2 narrow | 5.4, ss_cold | 30 |
+| noise | stage one in amplification, .op, .ac and .noise | 8 | 0.1 | 0.2, ss_hot | 10 |
+| startup | whole converter, supply ramp and held-output start | 8 | 4.1 fast, 3.2 narrow | 4.4, ss_cold | 60 |
+| power | whole converter, 12 cycles | 2 | 5.6 fast, 5.8 narrow | tt only | 60 |
+| sine | whole converter, 138 cycles, then adc_correct in Icarus | 4 | 45.6 | 48.8, ss_cold | 70 |
+| narrow_sine | whole converter at 2 MS/s, 18 cycles, then adc_correct | 4 | 12.1 | 12.1, tt | 40 |
 | cmsweep | opamp and cmamp, DC sweep (make cmsweep only) | 0 | under 1 | | 5 |
 
-The whole CI run took 40 minutes, of which `signoff run` took 2421 s. The
-four sine runs set that time, so the 30-minute aim of the specification is
-not met. No run came within 20 % of its limit.
+The whole CI run took 58 minutes, of which `signoff run signoff/adc.toml`
+took 3408 s for its rows. The four sine runs set that time, so the
+30-minute aim of the specification is not met. No run came within 20 % of
+its limit. The converter runs simulate the extraction with each group of
+parallel fingers merged into one device, which cut their time by about a
+third (doc/failures.rst, item 17).
 
 The sine and power decks use ngspice's default sparse solver and the
 residue and startup decks use KLU, each the faster of the two when timed at
@@ -231,6 +249,35 @@ reset network, and the case is listed in signoff/pending. The noise row is
 missed at every corner, as in CI. Every other figure is met, and the cmsweep
 bench finds one zero of the restoring current in each wiring at every
 crossing.
+
+### 5.4 Settling and phase delays
+
+`make settling` ran on commit aec1720 with the extracted core. It runs the
+residue bench at 8 MS/s and with a 500 ns clock, and prints the larger
+change of the errors at plus and minus three quarters between the two,
+which is the settling part of the residue error. The residue bench also
+prints the rise of each delayed phase after its advanced phase (A after Aa,
+B after Ba).
+
+| Corner | Residue error, 8 MS/s (mV) | Residue error, 500 ns clock (mV) | Settling part (mV) | Delay A (ns) | Delay B (ns) |
+|---|---|---|---|---|---|
+| ss_hot | 0.034 | 0.440 | 0.474 | 7.74 | 7.79 |
+| ss_cold | 0.517 | 0.671 | 0.154 | 7.78 | 7.77 |
+| ff_cold | 0.489 | 0.480 | 0.023 | 4.29 | 4.26 |
+
+At ss_hot the settling part is 0.47 mV, over the 0.25 mV that the settling
+budget allows, and it cancels most of the static part, so the residue row
+is met with the errors of both signs.
+
+### 5.5 Drawn core
+
+layout/stage_core.tcl draws the core in Magic by coordinates, from the leaf
+sizes in build/cells, and doc/stage_core.png shows it. The MIM array is
+mirrored common-centroid with a ring of dummies, and the opamp's input pair
+is common-centroid with dummies. `signoff run signoff/stage_core.toml`
+checks DRC and LVS and holds the row `capacitor_ratio`, which reads Cs/Cf
+and the reference packet per side from signoff's extraction
+(measure/ratio.tcl).
 
 Design-review findings and their tests are in doc/design_review.rst, and
 each design failure met is in doc/failures.rst.
