@@ -337,6 +337,11 @@ of -342 mV, and at ff_cold both went from 1 to 0 for +586 mV, 5 to 7 ns
 after the first decision. The DAC switches follow the comparator's dynamic
 outputs, so the residue of that conversion mixes two decisions.
 
+A second CI run of the same circuits read 7.9 LSB at tt and 52.9 LSB at
+ff_cold, from other far-off codes. Magic writes the extraction's
+capacitors in a different order on every run, and which conversions flip
+depends on the last digits of the solution.
+
 The rows stay pending. The fix to make next is to return the comparator
 clock high at the delayed phase of the next half period, before the
 previous stage resets, and to drive the reference switches and the t

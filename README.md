@@ -43,7 +43,11 @@ end are simulated from their schematics. The table gives the worst value
 over the four corners, in both speeds where a row asks for them.
 
 The extracted column comes from the CI run of `.ci/run` on a clean clone of
-commit 2e10c4f, which the CI run of the next commit repeated. The schematic
+commit 2e10c4f. The CI run of commit aec1720, with the same circuits, gave
+the same figures within 0.03 mV of residue except on the sine rows (7.87 LSB
+at tt and 52.9 LSB at ff_cold), because Magic writes the extraction's
+capacitors in a different order on every run and the few far-off codes of
+the sine run (below) depend on the last digits of the solution. The schematic
 column comes from `signoff sim --schematic` runs of the residue, loop and
 noise benches on the same circuits. The whole-converter benches were not
 run again on the schematic for these circuits, so their schematic cells
@@ -145,21 +149,23 @@ so they are close to CPU minutes on a loaded machine.
 
 | Bench | Circuit | Runs | Minutes at tt | Longest, corner | Limit |
 |---|---|---|---|---|---|
-| residue | stage one and two, clock generator, bias, driver, 11 cycles | 4 | 0.5 | 0.5, ss_cold | 20 |
-| loop | four opened stage networks with their loads, .op and five .ac | 8 | 4.5 fast, 4.2 narrow | 5.4, ss_cold | 30 |
-| noise | stage one in amplification, .op, .ac and .noise | 8 | 0.1 | 0.2, ss_hot | 10 |
-| startup | whole converter, supply ramp and held-output start | 8 | 4.1 fast, 3.2 narrow | 4.4, ss_cold | 60 |
-| power | whole converter, 12 cycles | 2 | 5.6 fast, 5.8 narrow | tt only | 60 |
-| sine | whole converter, 138 cycles, then adc_correct in Icarus | 4 | 45.6 | 48.8, ss_cold | 70 |
-| narrow_sine | whole converter at 2 MS/s, 18 cycles, then adc_correct | 4 | 12.1 | 12.1, tt | 40 |
+| residue | stage one and two, clock generator, bias, driver, 11 cycles | 4 | 0.3 | 0.4, ss_cold | 20 |
+| loop | four opened stage networks with their loads, .op and five .ac | 8 | 2.8 fast, 3.3 narrow | 4.8, ss_cold | 30 |
+| noise | stage one in amplification, .op, .ac and .noise | 8 | 0.1 | 0.1 | 10 |
+| startup | whole converter, supply ramp and held-output start | 8 | 4.4 fast, 3.6 narrow | 4.4, tt | 60 |
+| power | whole converter, 12 cycles | 2 | 3.5 fast, 3.5 narrow | tt only | 60 |
+| sine | whole converter, 138 cycles, then adc_correct in Icarus | 4 | 38.6 | 39.5, ss_cold | 70 |
+| narrow_sine | whole converter at 2 MS/s, 18 cycles, then adc_correct | 4 | 9.5 | 9.9, ss_cold | 40 |
 | cmsweep | opamp and cmamp, DC sweep (make cmsweep only) | 0 | under 1 | | 5 |
 
-The whole CI run took 58 minutes, of which `signoff run signoff/adc.toml`
-took 3408 s for its rows. The four sine runs set that time, so the
-30-minute aim of the specification is not met. No run came within 20 % of
-its limit. The converter runs simulate the extraction with each group of
-parallel fingers merged into one device, which cut their time by about a
-third (doc/failures.rst, item 17).
+These times come from the CI run of commit aec1720. The whole run took 48
+minutes, of which `signoff run signoff/adc.toml` took 2802 s for its rows.
+The four sine runs set that time, so the 30-minute aim of the specification
+is not met. No run came within 20 % of its limit. The CI run of commit
+2e10c4f, with a few short runs beside it, took 58 minutes and up to 48.8
+minutes for a sine run. The converter runs simulate the extraction with
+each group of parallel fingers merged into one device, which cut their
+time by about a third (doc/failures.rst, item 17).
 
 The sine and power decks use ngspice's default sparse solver and the
 residue and startup decks use KLU, each the faster of the two when timed at
