@@ -97,7 +97,6 @@ proc merge::line {fingers} {
 proc merge::text {text} {
     regsub -all {\n\+} $text { } text
     set lines [split $text \n]
-    set order {}
     set kept {}
     foreach line $lines {
         set device [device $line]
