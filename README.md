@@ -196,7 +196,8 @@ are quoted in this section with the commit they ran on.
 
 ### 5.2 Mismatch
 
-`make mismatch` ran on commit 2e10c4f with the extracted core, at tt in fast
+`make mismatch` ran with the extracted core (residue bench on commit ea2adf3,
+threshold bench on 2e10c4f, the same circuits), at tt in fast
 mode, on seeds 1 to 8. The stage thresholds (t0, t1) are tolerated up to
 +-VDD/8 (187.5 mV) by the 1.5-bit redundancy, and a back-end threshold error
 of VDD/8 is half an LSB of differential nonlinearity. The threshold bench
