@@ -30,7 +30,17 @@ xhi     hi_p hi_n cmp_clk hi_q hi_qb hi_up_b hi_down_b vdd vss comparator
 xlo     lo_p lo_n cmp_clk lo_q lo_qb lo_up_b lo_down_b vdd vss comparator
 xlogic  smp_adv smp_del amp_adv amp_del hi_qb hi_up_b hi_down_b lo_qb lo_up_b lo_down_b
 +       s3 s4 s5 own opposite refc_p ref34_p refc_n ref34_n threshold cmp_reset cmp_clk
-+       t_hi t_lo vdd vss stage_logic
++       t_hi t_lo vdd vss hi_q lo_q stage_logic
+* In an amplify phase the decode reads the set-reset latches behind the
+* comparators.  An operating point leaves a bare latch at its metastable
+* point, 0.73 V on both outputs, with both steering switches on, and
+* 100 Mohm pulls did not move it.  These bench-only 1 kohm pulls set each
+* latch to the middle decision (high comparator down, low comparator up),
+* which a zero input gives.  The latch outputs drive logic gates only.
+rlean_hq  hi_q  vss 1k
+rlean_hqb hi_qb vdd 1k
+rlean_lq  lo_q  vdd 1k
+rlean_lqb lo_qb vss 1k
 .ends opened
 
 * supply, reference, bias and static phases

@@ -351,15 +351,16 @@ C {lab_pin.sym} 2120 40 0 1 {name=l193 lab=vdd}
 C {lab_pin.sym} 2080 70 0 0 {name=l194 lab=smp_adv_b}
 C {lab_pin.sym} 2120 100 0 1 {name=l195 lab=cmp_clk}
 C {lab_pin.sym} 2120 70 0 1 {name=l196 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 230 0 0 {name=MNCLK2 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2100 230 0 0 {name=MNCLK2 W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2120 200 0 1 {name=l197 lab=cmp_clk}
 C {lab_pin.sym} 2080 230 0 0 {name=l198 lab=smp_adv_b}
-C {lab_pin.sym} 2120 260 0 1 {name=l199 lab=vss}
+C {lab_pin.sym} 2120 260 0 1 {name=l199 lab=n_clk}
 C {lab_pin.sym} 2120 230 0 1 {name=l200 lab=vss}
 T {The node reset opens with amp_adv, before the input and the threshold move.} 2160 650 0 0 0.2 0.2 {}
+T {cmp_clk is the NAND of smp_adv_b and cmp_hold_b} 2160 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 390 0 0 {name=MPCRSTA W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -489,3 +490,141 @@ C {lab_pin.sym} 2420 520 0 1 {name=l261 lab=t0}
 C {lab_pin.sym} 2380 550 0 0 {name=l262 lab=q0_b}
 C {lab_pin.sym} 2420 580 0 1 {name=l263 lab=vss}
 C {lab_pin.sym} 2420 550 0 1 {name=l264 lab=vss}
+T {---- Comparator hold ----} 2840 -340 0 0 0.3 0.3 {}
+T {cmp_hold sets about 1.4 ns after the amplify phase starts and clears with the
+next sample phase. Through the clock NAND it resets the comparators once they
+have decided, so their latches hold the decisions while stage eight's output
+returns to gnd1.} 2840 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 -250 0 0 {name=MPAB W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2920 -280 0 1 {name=l265 lab=vdd}
+C {lab_pin.sym} 2880 -250 0 0 {name=l266 lab=amp_adv}
+C {lab_pin.sym} 2920 -220 0 1 {name=l267 lab=amp_adv_b}
+C {lab_pin.sym} 2920 -250 0 1 {name=l268 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 -90 0 0 {name=MNAB W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2920 -120 0 1 {name=l269 lab=amp_adv_b}
+C {lab_pin.sym} 2880 -90 0 0 {name=l270 lab=amp_adv}
+C {lab_pin.sym} 2920 -60 0 1 {name=l271 lab=vss}
+C {lab_pin.sym} 2920 -90 0 1 {name=l272 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2900 70 0 0 {name=MPAL W=0.84 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2920 40 0 1 {name=l273 lab=vdd}
+C {lab_pin.sym} 2880 70 0 0 {name=l274 lab=amp_adv_b}
+C {lab_pin.sym} 2920 100 0 1 {name=l275 lab=amp_late}
+C {lab_pin.sym} 2920 70 0 1 {name=l276 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 230 0 0 {name=MNAL W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2920 200 0 1 {name=l277 lab=amp_late}
+C {lab_pin.sym} 2880 230 0 0 {name=l278 lab=amp_adv_b}
+C {lab_pin.sym} 2920 260 0 1 {name=l279 lab=vss}
+C {lab_pin.sym} 2920 230 0 1 {name=l280 lab=vss}
+T {L=1 sets the decision window} 2940 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -250 0 0 {name=MPH1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3320 -280 0 1 {name=l281 lab=vdd}
+C {lab_pin.sym} 3280 -250 0 0 {name=l282 lab=smp_adv}
+C {lab_pin.sym} 3320 -220 0 1 {name=l283 lab=n_h1}
+C {lab_pin.sym} 3320 -250 0 1 {name=l284 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -90 0 0 {name=MPH2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3320 -120 0 1 {name=l285 lab=n_h1}
+C {lab_pin.sym} 3280 -90 0 0 {name=l286 lab=cmp_hold_n}
+C {lab_pin.sym} 3320 -60 0 1 {name=l287 lab=cmp_hold}
+C {lab_pin.sym} 3320 -90 0 1 {name=l288 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 70 0 0 {name=MNH1 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3320 40 0 1 {name=l289 lab=cmp_hold}
+C {lab_pin.sym} 3280 70 0 0 {name=l290 lab=smp_adv}
+C {lab_pin.sym} 3320 100 0 1 {name=l291 lab=vss}
+C {lab_pin.sym} 3320 70 0 1 {name=l292 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 230 0 0 {name=MNH2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3320 200 0 1 {name=l293 lab=cmp_hold}
+C {lab_pin.sym} 3280 230 0 0 {name=l294 lab=cmp_hold_n}
+C {lab_pin.sym} 3320 260 0 1 {name=l295 lab=vss}
+C {lab_pin.sym} 3320 230 0 1 {name=l296 lab=vss}
+T {NOR latch: smp_adv clears} 3340 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 -250 0 0 {name=MPHN1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3720 -280 0 1 {name=l297 lab=vdd}
+C {lab_pin.sym} 3680 -250 0 0 {name=l298 lab=amp_late}
+C {lab_pin.sym} 3720 -220 0 1 {name=l299 lab=n_h2}
+C {lab_pin.sym} 3720 -250 0 1 {name=l300 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 -90 0 0 {name=MPHN2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3720 -120 0 1 {name=l301 lab=n_h2}
+C {lab_pin.sym} 3680 -90 0 0 {name=l302 lab=cmp_hold}
+C {lab_pin.sym} 3720 -60 0 1 {name=l303 lab=cmp_hold_n}
+C {lab_pin.sym} 3720 -90 0 1 {name=l304 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 70 0 0 {name=MNHN1 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3720 40 0 1 {name=l305 lab=cmp_hold_n}
+C {lab_pin.sym} 3680 70 0 0 {name=l306 lab=amp_late}
+C {lab_pin.sym} 3720 100 0 1 {name=l307 lab=vss}
+C {lab_pin.sym} 3720 70 0 1 {name=l308 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 230 0 0 {name=MNHN2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3720 200 0 1 {name=l309 lab=cmp_hold_n}
+C {lab_pin.sym} 3680 230 0 0 {name=l310 lab=cmp_hold}
+C {lab_pin.sym} 3720 260 0 1 {name=l311 lab=vss}
+C {lab_pin.sym} 3720 230 0 1 {name=l312 lab=vss}
+T {amp_late sets} 3740 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 -250 0 0 {name=MPHB W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4120 -280 0 1 {name=l313 lab=vdd}
+C {lab_pin.sym} 4080 -250 0 0 {name=l314 lab=cmp_hold}
+C {lab_pin.sym} 4120 -220 0 1 {name=l315 lab=cmp_hold_b}
+C {lab_pin.sym} 4120 -250 0 1 {name=l316 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 -90 0 0 {name=MNHB W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4120 -120 0 1 {name=l317 lab=cmp_hold_b}
+C {lab_pin.sym} 4080 -90 0 0 {name=l318 lab=cmp_hold}
+C {lab_pin.sym} 4120 -60 0 1 {name=l319 lab=vss}
+C {lab_pin.sym} 4120 -90 0 1 {name=l320 lab=vss}
+T {L=0.5: clears after smp_adv_b has fallen} 4140 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4500 -250 0 0 {name=MPCLKH W=6 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4520 -280 0 1 {name=l321 lab=vdd}
+C {lab_pin.sym} 4480 -250 0 0 {name=l322 lab=cmp_hold_b}
+C {lab_pin.sym} 4520 -220 0 1 {name=l323 lab=cmp_clk}
+C {lab_pin.sym} 4520 -250 0 1 {name=l324 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 -90 0 0 {name=MNCLKH W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4520 -120 0 1 {name=l325 lab=n_clk}
+C {lab_pin.sym} 4480 -90 0 0 {name=l326 lab=cmp_hold_b}
+C {lab_pin.sym} 4520 -60 0 1 {name=l327 lab=vss}
+C {lab_pin.sym} 4520 -90 0 1 {name=l328 lab=vss}
+T {second input of the clock NAND} 4540 -200 0 0 0.2 0.2 {}

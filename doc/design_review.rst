@@ -313,12 +313,16 @@ then are entered below in the same form.
      - Dynamic gmin stepping first, then source stepping in 100 steps.
      - The project's row ``loop_dc_point``. Design failures, item 18.
    * - S13
-     - Stage one's comparators stay in evaluation while the stage input
-       returns to vgnd1, and a large input step overturns a decision that
-       was already right.
+     - Stage one's comparators stayed in evaluation while the stage input
+       returned to vgnd1, and a few decisions that were already right
+       flipped as it returned, in the sine run with its 1 ns step. A
+       comparator held as a static latch flipped in the same way in that
+       run, and not with a 0.1 ns step.
      - blocking
-     - Not fixed yet. The comparator is to be reset at the delayed phase,
-       with the reference switches and the t outputs driven from its
-       set-reset latch (design failures, item 21).
-     - ``sine`` bench at every corner. The sine rows are missed at tt and
-       ff_cold and stay pending.
+     - cmp_hold, set 1.0 to 1.9 ns after the advanced amplify phase,
+       resets the comparators of every stage and of the back end through
+       their clock NAND, and from the moment it sets the decode reads the
+       set-reset latch behind each comparator (design failures, item 21).
+       No decision rests on a latch whose inputs move.
+     - ``sine`` bench at every corner; ``residue`` bench at every corner
+       for the decode's change-over.

@@ -342,9 +342,35 @@ ff_cold, from other far-off codes. Magic writes the extraction's
 capacitors in a different order on every run, and which conversions flip
 depends on the last digits of the solution.
 
-The rows stay pending. The fix to make next is to return the comparator
-clock high at the delayed phase of the next half period, before the
-previous stage resets, and to drive the reference switches and the t
-outputs from the set-reset latch behind the comparator, which holds
-through reset. The residue, threshold and sine benches must then be run
-again at every corner.
+The first fix tried kept the comparators' decisions in their own latches:
+a set-reset latch in stage_logic (cmp_hold) set about 1.4 ns after the
+amplify phase starts turned the comparator tails off and tied the input
+pair's drains to vdd through 1 um keepers, so that the cross pair became a
+static latch. A residue run at tt, ff_cold and ss_hot with the comparator
+nodes saved showed the hold set 1.0 to 1.9 ns after the advanced amplify
+phase and 3 to 6 ns before the stage input returns. The sine run at every
+corner still read 51.7 LSB at tt, 83.6 LSB at ff_cold and 56.1 LSB at
+ss_hot, again from a few codes 190 to 540 LSB off. A rerun of the ff_cold
+deck to 0.8 us with the bench's own time step (1 ns at most) reproduced the
+flip of the held latch at 756.5 ns, inside one accepted step of 0.28 ns in
+which the delayed phase rose; the same deck with a 0.1 ns maximum step held
+the latch, with the low side at 0.00 V through the whole edge. The flip is
+the solver landing in the other state of a bistable latch whose nodes
+move in that step, not a circuit fault, and the earlier diagnosis above,
+made with the same 1 ns step, cannot tell the two apart. A 0.1 ns step
+makes the converter run more than three times slower, past the bench's
+70 minutes.
+
+The fix taken leaves no decision on a latch whose inputs move. cmp_hold
+now resets the comparators, 0.2 to 0.4 ns after it sets, through a NAND in
+their clock (stage_logic and flash), and from the moment it sets the
+decode reads the set-reset latch behind each comparator: each decision
+that the decode takes is the comparator's own output or, while cmp_hold is
+set, its latch (an OAI gate and an inverter per decision). The latch term
+is on before the comparator resets, so the reference switches see no gap.
+The next sample phase clears cmp_hold (in stage_logic after the latch
+delay's two long-channel inverters, in the flash through a long-channel
+inverter) only once the comparator clock's other input holds it high, so
+the comparators cannot evaluate at the start of sampling. A
+reset comparator has one state, and the set-reset latch behind it sees no
+input step. The comparator cell itself is unchanged.

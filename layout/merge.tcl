@@ -6,9 +6,15 @@
 # model, w, l and every other size become one instance with mult = m = N.
 # mult keeps the kit's mismatch sigma at that of the whole array and m
 # multiplies the currents.  Drain and source areas and perimeters are the
-# fingers' sums over N, taken on the first finger's drain and source nets,
-# so the junctions total exactly what was drawn.  Capacitors, resistors and
-# comments pass through unchanged.
+# fingers' sums over N, taken per end net, with the drain on the first end
+# net in sort order, so the junctions total exactly what was drawn.
+# Capacitors, resistors and comments pass through unchanged in value.
+#
+# Magic writes the same elements in a different order on every run, and the
+# order reaches the last digits of a converter transient.  The element lines
+# are therefore put in the order of their text after the name (a
+# capacitor's two nets sorted) and renamed in that order (X0, X1, ... and
+# C0, C1, ...), so that one layout always gives one netlist.
 
 namespace eval merge {
     variable sizes {ad as pd ps}
@@ -60,12 +66,25 @@ proc merge::size {device name} {
     return [expr {double($value)}]
 }
 
-# One line for fingers that share a key
+# Fingers in a fixed order, whatever order Magic wrote them in
+proc merge::finger_order {a b} {
+    set texts {}
+    foreach finger [list $a $b] {
+        dict unset finger name
+        lappend texts $finger
+    }
+    return [string compare {*}$texts]
+}
+
+# One line for fingers that share a key, its drain on the first of the two
+# end nets in sort order
 proc merge::line {fingers} {
     variable sizes
+    set fingers [lsort -command merge::finger_order $fingers]
     set first [lindex $fingers 0]
     set count [llength $fingers]
-    set drain [dict get $first drain]
+    set drain [lindex [lsort [list [dict get $first drain] [dict get $first source]]] 0]
+    set source [lindex [lsort [list [dict get $first drain] [dict get $first source]]] 1]
 
     # drain-side and source-side totals, each finger turned to the first one
     foreach name $sizes { set total($name) 0.0 }
@@ -86,14 +105,14 @@ proc merge::line {fingers} {
         }
     }
     set words [list [dict get $first name] $drain [dict get $first gate] \
-        [dict get $first source] [dict get $first body] [dict get $first model]]
+        $source [dict get $first body] [dict get $first model]]
     dict for {key value} $params { lappend words "$key=$value" }
     if {$count > 1} { lappend words "mult=$count" "m=$count" }
     return [join $words]
 }
 
 # Netlist text in, netlist text out; the merged device takes the place of
-# its first finger
+# its first finger before the elements are put in order
 proc merge::text {text} {
     regsub -all {\n\+} $text { } text
     set lines [split $text \n]
@@ -125,7 +144,43 @@ proc merge::text {text} {
         }
     }
     if {$devices == 0} { error "merge: no MOS device found" }
-    return [list [join $out \n] $merged $devices]
+    return [list [join [canonical $out] \n] $merged $devices]
+}
+
+# Element lines sorted by their leading letter, then by their text after
+# the name, and renamed in that order with one count per letter; every
+# other line keeps its place, and the elements fill the element places
+proc merge::canonical {lines} {
+    set elements {}
+    foreach line $lines {
+        if {[regexp {^([XxCcRr])\S*\s+(.*)$} $line -> letter rest]} {
+            set letter [string toupper $letter]
+            set words [words $rest]
+            if {$letter eq "C" && [llength $words] == 3} {
+                # a capacitor is the same either way round
+                set rest [join [concat [lsort [lrange $words 0 1]] [lindex $words 2]]]
+            }
+            lappend elements [list $letter $rest]
+        }
+    }
+    set renamed {}
+    foreach element [lsort -index 0 [lsort -index 1 $elements]] {
+        lassign $element letter rest
+        if {![info exists count($letter)]} { set count($letter) 0 }
+        lappend renamed "$letter$count($letter) $rest"
+        incr count($letter)
+    }
+    set out {}
+    set next 0
+    foreach line $lines {
+        if {[regexp {^[XxCcRr]\S*\s} $line]} {
+            lappend out [lindex $renamed $next]
+            incr next
+        } else {
+            lappend out $line
+        }
+    }
+    return $out
 }
 
 proc merge::rewrite {source target} {

@@ -9,11 +9,13 @@ set channel [open [file join $cases merge_fingers.spice]]
 set text [read $channel]
 close $channel
 
-proc merged_line {text name} {
+# Lines of a netlist that match a glob pattern
+proc matching {text pattern} {
+    set found {}
     foreach line [split $text \n] {
-        if {[lindex $line 0] eq $name} { return $line }
+        if {[string match $pattern $line]} { lappend found $line }
     }
-    return {}
+    return $found
 }
 
 proc param {line key} {
@@ -28,19 +30,33 @@ check::near "eight fingers read" $fingers 8 0
 check::near "four fingers of one pair become one device" $devices 5 0
 
 # X0 to X3: two of them turned round, one written over two lines
-set pair [merged_line $result X0]
+set pairs [matching $result "X* outp inp tail vdd sky130_fd_pr__pfet_01v8 *"]
+check::near "four fingers leave one line" [llength $pairs] 1 0
+set pair [lindex $pairs 0]
 check::near "pair multiplied by four" [param $pair m] 4 0
 check::near "pair mismatch multiplier four" [param $pair mult] 4 0
 check::near "drain area is the mean on outp" [param $pair ad] [expr {(0.6 + 0.6 + 0.6 + 0.6) / 4}] 1e-9
 check::near "source area is the mean on tail" [param $pair as] [expr {(1.2 + 0.6 + 0.6 + 1.2) / 4}] 1e-9
 check::near "source perimeter is the mean on tail" [param $pair ps] [expr {(8.4 + 4.2 + 4.2 + 8.4) / 4}] 1e-9
-check::record "turned fingers are gone" [expr {[merged_line $result X1] eq {} && [merged_line $result X3] eq {}}] $result
-check::record "merged device keeps its terminals in order" [string match "X0 outp inp tail vdd *" $pair] $pair
+check::record "turned fingers are gone" [expr {[llength [matching $result "X* tail inp outp *"]] == 0}] $result
 
 # what must stay apart
-check::record "another width stays apart" [expr {[merged_line $result X5] ne {} && [param [merged_line $result X4] m] eq {}}] $result
-check::record "another gate stays apart" [expr {[merged_line $result X6] ne {} && [merged_line $result X7] ne {}}] $result
-check::record "capacitors pass unchanged" [expr {[string first "C1 outn inp 0.2f" $result] >= 0 && [string first "X8 outp inp tail sky130_fd_pr__cap_mim_m3_1" $result] >= 0}] $result
+set widths [matching $result "X* outn inn tail vdd *"]
+check::record "another width stays apart" [expr {[llength $widths] == 2 && [param [lindex $widths 0] m] eq {} && [param [lindex $widths 1] m] eq {}}] $result
+check::record "another gate stays apart" [expr {[llength [matching $result "X* outn outn vss vss *"]] == 1 && [llength [matching $result "X* outp inp vss vss *"]] == 1}] $result
+check::record "capacitors pass unchanged" [expr {[llength [matching $result "C* outp vss 1.5f"]] == 1 && [llength [matching $result "C* inp outn 0.2f"]] == 1 && [llength [matching $result "X* outp inp tail sky130_fd_pr__cap_mim_m3_1 l=2.4 w=2.4"]] == 1}] $result
+
+# one layout, one netlist: Magic's order and names do not reach the result
+regsub -all {\n\+} $text { } joined
+set heads {}
+set elements {}
+foreach line [split $joined \n] {
+    if {[regexp {^[XC]} $line]} { lappend elements $line } else { lappend heads $line }
+}
+set shuffled [join [concat [lrange $heads 0 1] [lreverse $elements] [lrange $heads 2 end]] \n]
+set shuffled [string map {"C1 outn inp 0.2f" "C7 inp outn 0.2f" "X7 outp" "X17 outp"} $shuffled]
+check::record "reordered and renamed input gives the same netlist" [expr {[lindex [merge::text $shuffled] 0] eq $result}] [lindex [merge::text $shuffled] 0]
+check::record "elements renamed in order" [expr {[llength [matching $result "X0 *"]] == 1 && [llength [matching $result "X5 *"]] == 1 && [llength [matching $result "X6 *"]] == 0 && [llength [matching $result "C1 *"]] == 1}] $result
 
 # garbled and missing input
 check::fails "garbled parameter fails" {merge::text [string map {"w=2 " "w2 "} $text]} "*is no parameter*"
