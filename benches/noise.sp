@@ -42,6 +42,16 @@ xs2 o1n o1p o2p o2n u1 u0 vdd vdd 0 0 ib2 vgnd1 vdd vss stage
 lhp xs1.inp level 1e9
 lhn xs1.inn level 1e9
 
+* In amplification the decode reads the set-reset latches behind stage
+* one's comparators, and an operating point leaves a bare latch at its
+* metastable point with both steering switches on.  Bench-only noiseless
+* 1 kohm pulls set each latch to the middle decision (high comparator down,
+* low comparator up), which a zero input gives.
+rlean_hq  xs1.hi_q  vss 1k noisy=0
+rlean_hqb xs1.hi_qb vdd 1k noisy=0
+rlean_lq  xs1.lo_q  vdd 1k noisy=0
+rlean_lqb xs1.lo_qb vss 1k noisy=0
+
 * one capacitor unit, read at 1 MHz
 vunit unit 0 dc 0 ac 1
 xunit unit 0 sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1

@@ -374,3 +374,32 @@ inverter) only once the comparator clock's other input holds it high, so
 the comparators cannot evaluate at the start of sampling. A
 reset comparator has one state, and the set-reset latch behind it sees no
 input step. The comparator cell itself is unchanged.
+
+22. Loop bench reading a decode in no state
+-------------------------------------------
+
+Once the decode read the comparators' set-reset latches in an amplify
+phase (item 21), the loop bench's amplify networks lost their crossing at
+tt. The operating point left each bare latch at its metastable point,
+0.73 V on both outputs, so both steering switches were on and joined the
+two summing nodes through the reference pair. 100 Mohm pulls on the latch
+outputs did not move it. Before, the comparators evaluated in the bench's
+static amplify phase with their inputs joined, and the operating point
+left the decode in a state that no conversion has.
+
+The bench now sets each latch to the middle decision with bench-only
+1 kohm pulls, which a zero input gives, so one reference pair sits on its
+own summing node as in every amplify phase. The opamp loop gain then reads
+63.8 dB at tt and 60.8 dB at ff_cold in narrow mode, 3 to 4 dB below the
+figures of the earlier runs, and the phase margin 59.4 deg at worst (runs
+of `signoff sim signoff/adc.toml loop` at the four corners on the
+extracted core). At the crossings, x_ff_hot_low reads 58.2 dB in narrow
+mode and x_ss_rc_low 48.0 deg in stage one's reset network, both listed
+in signoff/pending.
+
+The noise bench met the same metastable latches: the CI run of commit
+1dbdc49 printed 38 to 154 mV of input noise. Its deck now sets stage one's
+latches in the same way with noiseless pulls, and the four corners read
+259 to 272 uV (`signoff sim signoff/adc.toml noise`), against 221 to 240 uV
+with the decode in no state. The noise row was missed before and stays
+pending.

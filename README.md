@@ -43,45 +43,50 @@ end are simulated from their schematics. The table gives the worst value
 over the four corners, in both speeds where a row asks for them.
 
 The extracted column comes from the CI run of `.ci/run` on a clean clone of
-commit 2e10c4f. The CI run of commit aec1720, with the same circuits, gave
-the same figures within 0.03 mV of residue except on the sine rows (7.87 LSB
-at tt and 52.9 LSB at ff_cold), because Magic writes the extraction's
-capacitors in a different order on every run and the few far-off codes of
-the sine run (below) depend on the last digits of the solution. The schematic
-column comes from `signoff sim --schematic` runs of the residue, loop and
-noise benches on the same circuits. The whole-converter benches were not
-run again on the schematic for these circuits, so their schematic cells
-are empty. The four leaves carry no wire-load capacitors since the core was
-drawn, so the schematic figures are without wiring.
+commit 1dbdc49, except the noise row, which comes from `signoff sim
+signoff/adc.toml noise` at the four corners on the following commit, whose
+noise deck sets stage one's decision latches (doc/failures.rst, item 22).
+The extraction is written in a fixed order since that commit, so a run
+repeats: the sine runs of CI gave the same figures to the last digit as
+runs of the same circuits made before the commit. The schematic column comes from
+`signoff sim --schematic` runs of the residue, loop and noise benches on
+commit aec1720, before the decode change of doc/failures.rst, item 21,
+which moved the loop and noise figures (item 22); they were not run again
+on the schematic. The whole-converter benches were not run on the
+schematic for these circuits, so their schematic cells are empty. The four
+leaves carry no wire-load capacitors since the core was drawn, so the
+schematic figures are without wiring.
 
 | Row | Limit | Schematic | Extracted core | Status |
 |---|---|---|---|---|
-| Stage-one residue error at 3/4 full scale | at most 1 mV | 0.21 mV, ff_cold | 0.52 mV, ss_cold | met |
-| Input-referred noise, .noise and kT/C estimate, 85 C | at most 200 uV | 253 uV, ff_cold fast | 240 uV, ff_cold fast | missed, pending |
-| Opamp phase margin, worst of four networks | at least 55 deg | 57.6 deg, ss_cold fast | 63.0 deg, ff_cold narrow | met |
-| Opamp DC loop gain, amplify networks | at least 60 dB | 65.6 dB, ff_cold narrow | 64.6 dB, ff_cold narrow | met |
-| Common-mode loop phase margin | at least 50 deg | 67.4 deg, ff_cold narrow | 59.6 deg, ff_cold narrow | met |
-| gnd1 buffer loop phase margin | at least 50 deg | 52.6 deg, ss_cold narrow | 53.7 deg, ss_cold narrow | met |
+| Stage-one residue error at 3/4 full scale | at most 1 mV | 0.21 mV, ff_cold | 0.49 mV, ff_cold | met |
+| Input-referred noise, .noise and kT/C estimate, 85 C | at most 200 uV | 253 uV, ff_cold fast | 272 uV, ff_cold narrow | missed, pending |
+| Opamp phase margin, worst of four networks | at least 55 deg | 57.6 deg, ss_cold fast | 59.4 deg, tt narrow | met |
+| Opamp DC loop gain, amplify networks | at least 60 dB | 65.6 dB, ff_cold narrow | 60.8 dB, ff_cold narrow | met |
+| Common-mode loop phase margin | at least 50 deg | 67.4 deg, ff_cold narrow | 59.1 deg, ff_cold narrow | met |
+| gnd1 buffer loop phase margin | at least 50 deg | 52.6 deg, ss_cold narrow | 53.4 deg, ss_cold narrow | met |
 | Loop bench DC point against the transient (own row) | at most 20 mV | 16.4 mV, ss_cold fast | 13.0 mV, ss_cold fast | met |
 | Start-up, cycles to every stage CM within 100 mV | at most 8 | | 2, ss_cold fast | met |
-| Sine error at typical, 128 conversions | at most 2 LSB rms | | 13.7 LSB, tt | missed, pending |
-| Sine error at every corner | at most 3 LSB rms | | 75.0 LSB, ff_cold | missed, pending (1.96 at ss_hot, 1.73 at ss_cold) |
-| Codes against the applied sine, one delay fitted (own row) | at most 3 LSB rms | | 74.3 LSB, ff_cold | missed, pending (1.24 at ss_hot, 0.87 at ss_cold) |
-| Stage-eight output CM from VDD/2 | at most 100 mV | | 9.3 mV, ss_cold | met |
-| Narrow-mode conversion, 8 codes at 2 MS/s (own row) | at most 3 LSB rms | | 0.56 LSB, ff_cold | met |
+| Sine error at typical, 128 conversions | at most 2 LSB rms | | 1.63 LSB, tt | met |
+| Sine error at every corner | at most 3 LSB rms | | 1.97 LSB, ss_hot | met |
+| Codes against the applied sine, one delay fitted (own row) | at most 3 LSB rms | | 1.27 LSB, ss_hot | met |
+| Stage-eight output CM from VDD/2 | at most 100 mV | | 7.9 mV, ss_cold | met |
+| Narrow-mode conversion, 8 codes at 2 MS/s (own row) | at most 3 LSB rms | | 0.55 LSB, tt | met |
 | Power at 8 MS/s | at most 26 mW | | 18.5 mW, tt | met |
 | Power at 2 MS/s | at most 7 mW | | 4.78 mW, tt | met |
 | Model rows and model agreement | | | | the model is not built yet |
 | Logic bench, reset test and flow rows | | | | not built yet |
 
-The sine rows fail on a few codes. At tt one code of 128 is 154 LSB off and
-at ff_cold three codes are 380 to 540 LSB off, while every other code lies
-within 2.5 LSB of the voltage held on stage one's Cs. Stage one's
-comparators decide correctly and are then overturned when the stage input
-returns to vgnd1 during amplification (doc/failures.rst, item 21). The
-slow corners, where that return comes later, read 1.96 LSB at ss_hot and
-1.73 LSB at ss_cold. The narrow-mode run converts 8 inputs in all three
-decision regions of stage one within 0.37 to 0.56 LSB rms at every corner.
+The sine rows are met at every corner: 1.63 LSB rms at tt, 1.64 at
+ff_cold, 1.97 at ss_hot and 1.79 at ss_cold against the voltage held on
+stage one's Cs, and 0.41 to 1.27 LSB against the applied sine. Before the
+decode change, a few codes of 128 were 55 to 540 LSB off at tt and ff_cold
+(doc/failures.rst, item 21). The narrow-mode run converts 8 inputs in all
+three decision regions of stage one within 0.38 to 0.55 LSB rms at every
+corner. The opamp loop gain and the noise now come from the amplify
+network with one reference pair on its summing node, as in every
+conversion; before, the benches' decode held no decision and read 3 to
+4 dB more loop gain and 20 to 30 uV less noise (item 22).
 
 ## 3. Ports
 
@@ -115,7 +120,10 @@ while it is low (phase B); even stages do the reverse. Within each phase the
 advanced phase (Aa, Ba) closes the sampling and summing-node switches, and
 the delayed phase (A, B) rises about 8 ns later, once the comparators have
 decided and the reference pair is steered, and resets the opamp output onto
-its own input. The levels follow from VDD and gnd1 as given in the following
+its own input. 1.0 to 1.9 ns after the advanced amplify phase rises, the
+decode changes over to the set-reset latch behind each comparator and the
+comparators reset, so that no decision rests on a latch whose inputs move
+while the stage input returns to gnd1. The levels follow from VDD and gnd1 as given in the following
 table.
 
 | Quantity | Value at 1.5 V | Rule |
@@ -160,6 +168,12 @@ so they are close to CPU minutes on a loaded machine.
 
 These times come from the CI run of commit aec1720. The whole run took 48
 minutes, of which `signoff run signoff/adc.toml` took 2802 s for its rows.
+The CI run of commit 1dbdc49 took 70 minutes, 4157 s of them in
+`signoff run signoff/adc.toml`, and its sine runs took 55.4 (ff_cold), 56.3
+(tt), 56.8 (ss_hot) and 60.3 (ss_cold) minutes, within 20 % of their
+70-minute limit. A 0.5 us stretch of the tt sine deck ran as fast with the
+decode change as without it (1.7 and 1.8 minutes alone), so the cause of
+the longer runs is not known yet.
 The four sine runs set that time, so the 30-minute aim of the specification
 is not met. No run came within 20 % of its limit. The CI run of commit
 2e10c4f, with a few short runs beside it, took 58 minutes and up to 48.8
@@ -226,7 +240,11 @@ inside the redundancy.
 
 `make crossings` ran on commit ea2adf3 (the threshold and cmsweep runs on
 2e10c4f) with the extracted core, at the crossing corners of the
-specification's ranges in the following table.
+specification's ranges in the following table. The loop bench ran again at
+the four crossings on commit 1dbdc49, after the decode change and with the
+bench's decision latches set to the middle decision (doc/failures.rst,
+items 21 and 22); the five loop rows of the second table are from those
+runs, and the other benches were not run again.
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -240,10 +258,10 @@ The worst figure over both speeds at each corner is given below.
 | Figure | Limit | x_ss_cold | x_ff_hot_low | x_ss_rc_low | x_ff_rc_high |
 |---|---|---|---|---|---|
 | Residue error (mV) | 1 | 0.70 | 0.83 | 0.50 | 0.63 |
-| Opamp phase margin (deg) | 55 | 60.7 | 68.0 | **52.2** | 73.5 |
-| Opamp loop gain (dB) | 60 | 74.6 | 61.8 | 68.1 | 65.9 |
-| CM phase margin (deg) | 50 | 59.6 | 64.7 | 56.1 | 65.6 |
-| gnd1 phase margin (deg) | 50 | 52.7 | 58.9 | 52.9 | 57.0 |
+| Opamp phase margin (deg) | 55 | 56.5 | 65.1 | **48.0** | 70.2 |
+| Opamp loop gain (dB) | 60 | 70.9 | **58.2** | 64.4 | 62.2 |
+| CM phase margin (deg) | 50 | 58.6 | 65.0 | 55.1 | 65.9 |
+| gnd1 phase margin (deg) | 50 | 52.4 | 58.7 | 52.6 | 56.9 |
 | Loop DC point (mV) | 20 | 12.9 | 14.4 | 9.5 | 8.1 |
 | Input noise at 85 C (uV) | 200 | 233 | 231 | 248 | 222 |
 | Stage thresholds t0, t1 (mV) | 187.5 | +-33.6 | +-39.2 | +-44.8 | +-38.4 |
@@ -252,8 +270,10 @@ The worst figure over both speeds at each corner is given below.
 | cmamp tail Vds (V) | | 0.193 | 0.429 | 0.319 | 0.451 |
 
 The opamp margin at x_ss_rc_low is missed in narrow mode, in stage one's
-reset network, and the case is listed in signoff/pending. The noise row is
-missed at every corner, as in CI. Every other figure is met, and the cmsweep
+reset network (52.2 deg before the decode change), and the opamp loop gain
+at x_ff_hot_low in narrow mode (61.8 dB before, when the bench's decode
+held no decision); both cases are listed in signoff/pending. The noise row
+is missed at every corner, as in CI. Every other figure is met, and the cmsweep
 bench finds one zero of the restoring current in each wiring at every
 crossing.
 
