@@ -83,8 +83,7 @@ proc merge::line {fingers} {
     set fingers [lsort -command merge::finger_order $fingers]
     set first [lindex $fingers 0]
     set count [llength $fingers]
-    set drain [lindex [lsort [list [dict get $first drain] [dict get $first source]]] 0]
-    set source [lindex [lsort [list [dict get $first drain] [dict get $first source]]] 1]
+    lassign [lsort [list [dict get $first drain] [dict get $first source]]] drain source
 
     # drain-side and source-side totals, each finger turned to the first one
     foreach name $sizes { set total($name) 0.0 }
@@ -152,8 +151,11 @@ proc merge::text {text} {
 # other line keeps its place, and the elements fill the element places
 proc merge::canonical {lines} {
     set elements {}
+    set places {}
     foreach line $lines {
-        if {[regexp {^([XxCcRr])\S*\s+(.*)$} $line -> letter rest]} {
+        set element [regexp {^([XxCcRr])\S*\s+(.*)$} $line -> letter rest]
+        lappend places $element
+        if {$element} {
             set letter [string toupper $letter]
             set words [words $rest]
             if {$letter eq "C" && [llength $words] == 3} {
@@ -172,8 +174,8 @@ proc merge::canonical {lines} {
     }
     set out {}
     set next 0
-    foreach line $lines {
-        if {[regexp {^[XxCcRr]\S*\s} $line]} {
+    foreach line $lines element $places {
+        if {$element} {
             lappend out [lindex $renamed $next]
             incr next
         } else {
