@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 TCLSH    ?= tclsh
 CONFIG   := signoff/adc.toml
 
-.PHONY: all netlist sim test test-measure test-rtl signoff cmsweep settling oppoint mismatch crossings clean
+.PHONY: all netlist sim test test-measure test-rtl signoff cmsweep settling oppoint mismatch crossings linearity clean
 
 all: netlist layout
 
@@ -80,6 +80,35 @@ crossing-%: netlist layout
 	        --out $(BUILD)/crossings/$$bench.$* || status=1; \
 	done; exit $$status
 
+# ---------------------------------------------------------------- linearity ---
+
+# Histogram DNL and INL of the model, 65536 conversions of a ramp, on the
+# parameters of a model bench run at typical; the per-code table goes to
+# build/linearity/linearity.txt
+linearity: netlist layout
+	signoff sim -j 2 $(CONFIG) model --corner tt --samples 0 --out $(BUILD)/linearity
+	$(TCLSH) model/linearity.tcl $(BUILD)/linearity
+
+# ------------------------------------------------------------------ plots ---
+
+# Datasheet plots, drawn by gnuplot from recorded runs: RUN is a run of
+# signoff/adc.toml (its sine and noise benches), and the model spectra come
+# from mismatch sample 1 of a model bench run at typical, which holds both
+# speeds.
+RUN       ?= $(BUILD)/signoff/adc
+MODEL_RUN := $(BUILD)/plots/model
+
+.PHONY: plots
+
+plots: linearity layout-png
+	@mkdir -p $(BUILD)/plots
+	gnuplot -e "typical='$(RUN)/spec/sine/tt/codes.txt'; slow='$(RUN)/spec/sine/ss_hot/codes.txt'; output='doc/sine_codes.png'" doc/plot/sine_codes.gp
+	$(TCLSH) doc/plot/noise_data.tcl $(RUN)/spec/noise/tt_narrow_0_temp_85/noise_ranking.txt $(LAYOUT)/stage_core.spice 12 >$(BUILD)/plots/noise.dat
+	gnuplot -e "data='$(BUILD)/plots/noise.dat'; output='doc/noise.png'" doc/plot/noise.gp
+	signoff sim -j 1 $(CONFIG) model --corner tt --samples 2 --out $(MODEL_RUN)
+	gnuplot -e "fast='$(MODEL_RUN)/spec/model/tt_sample_1/spectrum_fast.txt'; narrow='$(MODEL_RUN)/spec/model/tt_sample_1/spectrum_narrow.txt'; output='doc/model_spectrum.png'" doc/plot/spectrum.gp
+	gnuplot -e "data='$(BUILD)/linearity/linearity.txt'; output='doc/linearity.png'" doc/plot/linearity.gp
+
 # ----------------------------------------------------------------- layout ---
 
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -125,6 +154,24 @@ doc/stage_core.png: $(LAYOUT)/stage_core.gds layout/png.py
 
 $(LAYOUT):
 	mkdir -p $@
+
+# ------------------------------------------------------------------- power ---
+
+.PHONY: power-blocks
+
+# Supply power of each block at typical in both speeds
+power-blocks: netlist layout
+	signoff sim $(CONFIG) power_blocks --corner tt --at narrow=0,1 --out $(BUILD)/power_blocks
+
+# ------------------------------------------------------------------ logic ---
+
+.PHONY: logic
+
+# Logic bench, reset test and OpenROAD flow of adc_correct, one run each
+logic:
+	signoff sim $(CONFIG) logic --corner tt --out $(BUILD)/logic/bench
+	signoff sim $(CONFIG) reset --corner tt --out $(BUILD)/logic/reset
+	signoff sim $(CONFIG) flow --corner tt --out $(BUILD)/logic/flow
 
 # ------------------------------------------------------------------ tests ---
 

@@ -4,8 +4,9 @@ residue bench
 * -----------------------------------------------------------------------------
 * Stage one, loaded by stage two, with the clock generator, bias and an
 * opamp-reset driver.  One input level per conversion, in units of VDD/2:
-* three warm-up zeros, then 0, +3/4, -3/4, 0, +0.99, -0.99, 0.  A clock
-* period above zero replaces the mode's own, for the settling runs at full bias.
+* three warm-up zeros, then 0, +3/4, -3/4, 0, +0.9, -0.9, +0.99, -0.99, 0.
+* A clock period above zero replaces the mode's own, for the settling runs
+* at full bias.
 
 .include spice/stage.spice
 
@@ -32,9 +33,11 @@ vlevel level 0 pwl(0 0
 + {4 * period + 20n} 0    {4 * period + 21n} 0.75
 + {5 * period + 20n} 0.75 {5 * period + 21n} -0.75
 + {6 * period + 20n} -0.75 {6 * period + 21n} 0
-+ {7 * period + 20n} 0    {7 * period + 21n} 0.99
-+ {8 * period + 20n} 0.99 {8 * period + 21n} -0.99
-+ {9 * period + 20n} -0.99 {9 * period + 21n} 0)
++ {7 * period + 20n} 0     {7 * period + 21n} 0.9
++ {8 * period + 20n} 0.9   {8 * period + 21n} -0.9
++ {9 * period + 20n} -0.9  {9 * period + 21n} 0.99
++ {10 * period + 20n} 0.99 {10 * period + 21n} -0.99
++ {11 * period + 20n} -0.99 {11 * period + 21n} 0)
 
 * opamp-reset driver
 bdrvp drvp 0 v = {vgnd1} + ({vdd} / 2 + v(level) * {vdd} / 4 - {vgnd1}) * 0.5 * (1 + tanh(20 * (v(trk) - {vdd} / 2)))
@@ -69,7 +72,7 @@ set wr_singlescale
 set wr_vecnames
 save v(xs1.s3) v(xs1.s5) v(xs2.s3) v(vinp) v(vinn) v(xs1.top_p) v(xs1.top_n)
 + v(xs1.inp) v(xs1.inn) v(o1p) v(o1n) v(xs1.cmc) v(t1) v(t0)
-+ v(ph_aa) v(ph_a) v(ph_ba) v(ph_b)
++ v(ph_aa) v(ph_a) v(ph_ba) v(ph_b) v(trk) v(xs1.cmp_reset)
 run
 let s3 = v(xs1.s3)
 let s5 = v(xs1.s5)
@@ -83,7 +86,8 @@ let aa = v(ph_aa)
 let a = v(ph_a)
 let ba = v(ph_ba)
 let b = v(ph_b)
-wrdata residue.txt s3 s5 s3next vinp vinn topp topn sump sumn o1p o1n cmc t1 t0 aa a ba b
+let cmp_reset = v(xs1.cmp_reset)
+wrdata residue.txt s3 s5 s3next vinp vinn topp topn sump sumn o1p o1n cmc t1 t0 aa a ba b trk cmp_reset
 .endc
-.tran 0.5n {11 * period}
+.tran 0.5n {13 * period}
 .end

@@ -4,6 +4,7 @@
 
 set root [pwd]
 source [file join $root measure sine.tcl]
+source [file join $root model characterise.tcl]
 
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_VGND1} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -32,7 +33,6 @@ if {$narrow} {
 }
 set skip     4
 set latency  5
-set hold     1e-9
 set frequency [expr {double($cycles) / ($conversions * $period)}]
 set amplitude [expr {pow(10.0, -1.0 / 20.0) * $vdd / 2.0}]
 set stop     [expr {($skip + $conversions + $latency + 1) * $period}]
@@ -98,6 +98,18 @@ puts $deck [string map [list @HEADER@ $env(SIGNOFF_HEADER) @NETLIST@ $env(SIGNOF
     @PROBES@ [join [dict values $probes]]] $template]
 close $deck
 
+# ------------------------------------------------------- characterisation ---
+
+# The model's blocks are characterised at this corner while the converter
+# runs, on a core of their own, so the run takes no longer.  The narrow run
+# is too short to compare.
+if {!$narrow} {
+    set parameters [file join $dir model.params]
+    set characterisation [open "|tclsh [list [file join $root model parameters.tcl]] \
+        [list [file join $dir model]] [list $env(SIGNOFF_HEADER)] [list $env(SIGNOFF_NETLIST)] \
+        $vdd $vgnd1 0 $period [list $parameters] 2>@1" r]
+}
+
 # -------------------------------------------------------------------- run ---
 
 if {[catch {exec sh -c "cd '$dir' && exec ngspice -b sine.cir" > [file join $dir sine.log] 2>@1} message]} {
@@ -125,7 +137,7 @@ if {[catch {
     set vectors [sine::vectors $table $vdd]
     set codes [sine::replay $root $dir $vectors]
     set options [dict create vdd $vdd amplitude $amplitude frequency $frequency phase $phase \
-        latency $latency hold $hold skip $skip count $conversions edge fall]
+        latency $latency skip $skip count $conversions edge fall]
     set result [sine::measure $table $codes $options]
 } message]} {
     puts stderr $message
@@ -140,8 +152,51 @@ foreach row [dict get $result rows] {
 }
 close $channel
 
+# ------------------------------------------------------- model comparison ---
+
+# The model with its noise off on the inputs held on Cs, against the codes
+if {!$narrow} {
+    set characterised [read $characterisation]
+    if {[catch {close $characterisation} message]} {
+        puts stderr "sine: model characterisation failed: $characterised $message"
+        exit 1
+    }
+    set channel [open [file join $dir model_figures.txt] w]
+    puts -nonewline $channel $characterised
+    close $channel
+    set inputs {}
+    set codes {}
+    foreach row [dict get $result rows] {
+        lappend inputs [lindex $row 1]
+        lappend codes [lindex $row 2]
+    }
+    if {[catch {model::run [file join $dir model run] $parameters $inputs $period 0} modelled]} {
+        puts stderr "sine: $modelled"
+        exit 1
+    }
+    set differences {}
+    foreach code $codes modelCode $modelled {
+        lappend differences [expr {$modelCode - $code}]
+    }
+    dict set result model_error_lsb [sine::rms $differences]
+    set channel [open [file join $dir model_codes.txt] w]
+    puts $channel [format "%10s %6s %6s" input_mv code model]
+    foreach input $inputs code $codes modelCode $modelled {
+        puts $channel [format "%10.2f %6d %6d" [expr {$input * 1e3}] $code $modelCode]
+    }
+    close $channel
+}
+
+# ----------------------------------------------------------------- report ---
+
 puts [format "error_lsb = %.4f" [dict get $result error_lsb]]
 puts [format "source_error_lsb = %.4f" [dict get $result source_error_lsb]]
 puts [format "source_delay_ns = %.3f" [dict get $result source_delay_ns]]
 puts [format "peak_input_v = %.5f" [dict get $result peak_input_v]]
 puts [format "stage8_cm_error_mv = %.3f" [dict get $result stage8_cm_error_mv]]
+
+# Eight narrow conversions are too few for a spectral figure.
+if {!$narrow} {
+    puts [format "sndr_db = %.3f" [dict get $result sndr_db]]
+    puts [format "model_error_lsb = %.4f" [dict get $result model_error_lsb]]
+}

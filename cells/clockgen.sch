@@ -591,20 +591,77 @@ C {lab_pin.sym} 1160 4240 0 1 {name=l266 lab=vss}
 T {----------------
 Track output
 ----------------} -80 4390 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 4560 0 0 {name=MP33 W=4.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {trk rises once trk_wait has fallen, after the comparator networks leave reset.
+Its fall follows b alone, because that edge starts stage one's charge transfer.} -40 4450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4560 0 0 {name=MP33 W=8.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 20 4530 0 1 {name=l267 lab=vdd}
-C {lab_pin.sym} -20 4560 0 0 {name=l268 lab=b}
-C {lab_pin.sym} 20 4590 0 1 {name=l269 lab=trk}
-C {lab_pin.sym} 20 4560 0 1 {name=l270 lab=vdd}
-T {2/4 um for a load like one phase} -40 4610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 380 4560 0 0 {name=MN33 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 20 4530 0 1 {name=l275 lab=vdd}
+C {lab_pin.sym} -20 4560 0 0 {name=l276 lab=trk_wait}
+C {lab_pin.sym} 20 4590 0 1 {name=l277 lab=trk_stack}
+C {lab_pin.sym} 20 4560 0 1 {name=l278 lab=vdd}
+T {series pair of 8 um pulls up like one 4 um device} -40 4610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 380 4560 0 0 {name=MP36 W=8.0 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 400 4530 0 1 {name=l271 lab=trk}
-C {lab_pin.sym} 360 4560 0 0 {name=l272 lab=b}
-C {lab_pin.sym} 400 4590 0 1 {name=l273 lab=vss}
-C {lab_pin.sym} 400 4560 0 1 {name=l274 lab=vss}
+C {lab_pin.sym} 400 4530 0 1 {name=l279 lab=trk_stack}
+C {lab_pin.sym} 360 4560 0 0 {name=l280 lab=b}
+C {lab_pin.sym} 400 4590 0 1 {name=l281 lab=trk}
+C {lab_pin.sym} 400 4560 0 1 {name=l282 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 760 4560 0 0 {name=MN33 W=2.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 780 4530 0 1 {name=l283 lab=trk}
+C {lab_pin.sym} 740 4560 0 0 {name=l284 lab=b}
+C {lab_pin.sym} 780 4590 0 1 {name=l285 lab=vss}
+C {lab_pin.sym} 780 4560 0 1 {name=l286 lab=vss}
+T {2 um for a load like one phase} 720 4610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 4560 0 0 {name=MN36 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1160 4530 0 1 {name=l287 lab=trk}
+C {lab_pin.sym} 1120 4560 0 0 {name=l288 lab=trk_wait}
+C {lab_pin.sym} 1160 4590 0 1 {name=l289 lab=vss}
+C {lab_pin.sym} 1160 4560 0 1 {name=l290 lab=vss}
+T {minimum size, holds trk low only until trk_wait falls} 1100 4610 0 0 0.2 0.2 {}
+T {----------------
+Track release delay
+----------------} -80 4710 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 4880 0 0 {name=MP34 W=0.42 L=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 4850 0 1 {name=l291 lab=vdd}
+C {lab_pin.sym} -20 4880 0 0 {name=l292 lab=b}
+C {lab_pin.sym} 20 4910 0 1 {name=l293 lab=trk_wait_n}
+C {lab_pin.sym} 20 4880 0 1 {name=l294 lab=vdd}
+T {L=1 delays the release after b falls} -40 4930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 380 4880 0 0 {name=MN34 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 400 4850 0 1 {name=l295 lab=trk_wait_n}
+C {lab_pin.sym} 360 4880 0 0 {name=l296 lab=b}
+C {lab_pin.sym} 400 4910 0 1 {name=l297 lab=vss}
+C {lab_pin.sym} 400 4880 0 1 {name=l298 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 760 4880 0 0 {name=MP35 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 780 4850 0 1 {name=l299 lab=vdd}
+C {lab_pin.sym} 740 4880 0 0 {name=l300 lab=trk_wait_n}
+C {lab_pin.sym} 780 4910 0 1 {name=l301 lab=trk_wait}
+C {lab_pin.sym} 780 4880 0 1 {name=l302 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 4880 0 0 {name=MN35 W=1.0 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1160 4850 0 1 {name=l303 lab=trk_wait}
+C {lab_pin.sym} 1120 4880 0 0 {name=l304 lab=trk_wait_n}
+C {lab_pin.sym} 1160 4910 0 1 {name=l305 lab=vss}
+C {lab_pin.sym} 1160 4880 0 1 {name=l306 lab=vss}
+T {1 um drives the 8 um gate} 1100 4930 0 0 0.2 0.2 {}

@@ -24,10 +24,11 @@ proc residue::extreme {values kind} {
 
 # Columns: time s3 s5 s3next vinp vinn topp topn sump sumn o1p o1n cmc t1 t0.
 # s3 is stage one's S3 gate, s5 its S5 gate, s3next stage two's S3 gate.
-# Each conversion is classed by the input held on Cs: zero (below 5 % of
-# VDD/2), three quarters (60 % to 90 %) or full scale (above 90 %).  The
-# first warmup conversions, and every edge before their end, are left out.
-proc residue::measure {table vdd vgnd1 {warmup 2} {hold 1e-9}} {
+# Each conversion is classed by the input held on Cs, as a fraction of
+# VDD/2: zero (below 5 %), three quarters (60 % to 82.5 %), nine tenths
+# (82.5 % to 95 %) or full scale (above 95 %).  The first warmup
+# conversions, and every edge before their end, are left out.
+proc residue::measure {table vdd vgnd1 {warmup 2}} {
     set times [wave::column $table time]
     set half [expr {$vdd / 2.0}]
     set instants [wave::crossings $times [wave::column $table s3] $half fall]
@@ -47,8 +48,8 @@ proc residue::measure {table vdd vgnd1 {warmup 2} {hold 1e-9}} {
     set starts [residue::after $starts $begin]
     set resets [residue::after $resets $begin]
 
-    # Input held on Cs, read once S3 is open
-    set held [wave::held $table $instants $hold]
+    # Input held on Cs as S3 opens
+    set held [wave::held $table $instants]
 
     # Residue at the end of amplification, when stage two samples
     set conversions {}
@@ -62,7 +63,8 @@ proc residue::measure {table vdd vgnd1 {warmup 2} {hold 1e-9}} {
         set decision [expr {($upper > $half) + ($lower > $half) - 1}]
         set ideal [expr {-(2.0 * $input - $decision * $half)}]
         set ratio [expr {abs($input) / $half}]
-        set class [expr {$ratio < 0.05 ? "zero" : ($ratio < 0.6 ? "other" : ($ratio < 0.9 ? "quarter" : "full"))}]
+        set class [expr {$ratio < 0.05 ? "zero" : ($ratio < 0.6 ? "other" : ($ratio < 0.825 ? "quarter"
+            : ($ratio < 0.95 ? "ninety" : "full")))}]
         lappend conversions [dict create input $input error [expr {$outp - $outn - $ideal}] \
             class $class sign [expr {$input > 0 ? "plus" : "minus"}]]
     }
@@ -77,30 +79,35 @@ proc residue::measure {table vdd vgnd1 {warmup 2} {hold 1e-9}} {
     }
     set offset [expr {[tcl::mathop::+ {*}$offsets] / double([llength $offsets])}]
 
+    # Errors at three quarters and at nine tenths of full scale
     set figures [dict create offset_mv [expr {1e3 * $offset}]]
-    set worst 0.0
-    set peak 0.0
-    foreach sign {plus minus} {
-        set found 0
-        foreach conversion $conversions {
-            if {[dict get $conversion class] ne "quarter" || [dict get $conversion sign] ne $sign} continue
-            set found 1
-            set error [expr {[dict get $conversion error] - $offset}]
-            dict set figures error_${sign}_mv [expr {1e3 * $error}]
-            set worst [expr {max($worst, abs($error))}]
-            set input [expr {abs([dict get $conversion input])}]
-            if {abs($input / (0.75 * $half) - 1.0) > 0.01} {
-                error [format "residue: input %.4f V is not within 1 %% of 3/4 full scale %.4f V" \
-                    $input [expr {0.75 * $half}]]
+    foreach {class level prefix label} {quarter 0.75 error three-quarter ninety 0.9 error_ninety nine-tenths} {
+        set worst 0.0
+        set peak 0.0
+        foreach sign {plus minus} {
+            set found 0
+            foreach conversion $conversions {
+                if {[dict get $conversion class] ne $class || [dict get $conversion sign] ne $sign} continue
+                set found 1
+                set error [expr {[dict get $conversion error] - $offset}]
+                dict set figures ${prefix}_${sign}_mv [expr {1e3 * $error}]
+                set worst [expr {max($worst, abs($error))}]
+                set input [expr {abs([dict get $conversion input])}]
+                if {abs($input / ($level * $half) - 1.0) > 0.01} {
+                    error [format "residue: input %.4f V is not within 1 %% of %g full scale %.4f V" \
+                        $input $level [expr {$level * $half}]]
+                }
+                set peak [expr {max($peak, $input)}]
             }
-            set peak [expr {max($peak, $input)}]
+            if {!$found} {
+                error "residue: no $sign $label conversion"
+            }
         }
-        if {!$found} {
-            error "residue: no $sign three-quarter conversion"
+        dict set figures ${prefix}_mv [expr {1e3 * $worst}]
+        if {$class eq "quarter"} {
+            dict set figures peak_input_v $peak
         }
     }
-    dict set figures error_mv [expr {1e3 * $worst}]
-    dict set figures peak_input_v $peak
 
     # Output CM at the end of reset and a quarter into amplification
     set modes {}
@@ -164,6 +171,38 @@ proc residue::phase_delay {table vdd advanced delayed {begin 0.0}} {
     }
     if {$worst eq {}} {
         error "residue: no full high phase of $advanced after $begin s"
+    }
+    return $worst
+}
+
+# Time from stage one's comparator networks leaving reset (cmp_reset falling
+# through VDD/2) to the driver starting to track (trk rising through VDD/2),
+# for every trk rise after begin.  Each rise is paired with the nearest
+# release, so a release after the rise reads negative.  The smallest margin
+# is returned, in seconds.
+proc residue::reset_margin {table vdd {begin 0.0}} {
+    set times [wave::column $table time]
+    set half [expr {$vdd / 2.0}]
+    set rises [residue::after [wave::crossings $times [wave::column $table trk] $half rise] $begin]
+    set releases [wave::crossings $times [wave::column $table cmp_reset] $half fall]
+    if {[llength $rises] == 0} {
+        error "residue: no rise of trk after $begin s"
+    }
+    set period [expr {[llength $rises] > 1
+        ? ([lindex $rises end] - [lindex $rises 0]) / ([llength $rises] - 1) : [lindex $times end]}]
+    set worst {}
+    foreach rise $rises {
+        set nearest {}
+        foreach release $releases {
+            if {$nearest eq {} || abs($rise - $release) < abs($rise - $nearest)} {
+                set nearest $release
+            }
+        }
+        if {$nearest eq {} || abs($rise - $nearest) > $period / 2.0} {
+            error [format "residue: no release of cmp_reset near the trk rise at %.4g s" $rise]
+        }
+        set margin [expr {$rise - $nearest}]
+        if {$worst eq {} || $margin < $worst} { set worst $margin }
     }
     return $worst
 }

@@ -13,6 +13,10 @@ dict for {name value} [residue::measure $table $vdd $env(SIGNOFF_VGND1) 3] {
 }
 
 # Delayed phases after their advanced phases, past the first clock cycle
-set begin [lindex [wave::crossings [wave::column $table time] [wave::column $table s3] [expr {$vdd / 2.0}] fall] 0]
+set samples [wave::crossings [wave::column $table time] [wave::column $table s3] [expr {$vdd / 2.0}] fall]
+set begin [lindex $samples 0]
 puts [format "delay_a_ns = %.4g" [expr {1e9 * [residue::phase_delay $table $vdd aa a $begin]}]]
 puts [format "delay_b_ns = %.4g" [expr {1e9 * [residue::phase_delay $table $vdd ba b $begin]}]]
+
+# Comparator network release ahead of trk, past the warm-up
+puts [format "reset_margin_ns = %.4g" [expr {1e9 * [residue::reset_margin $table $vdd [lindex $samples 3]]}]]

@@ -12,13 +12,12 @@ proc sine::rms {values} {
     return [expr {sqrt($sum / [llength $values])}]
 }
 
-# Sample instants of stage one: its S3 gate falling through VDD/2.
-# The held charge is read hold seconds later, once the switch is surely open
-# and before S4 closes, so an aperture delay of the switch does not count.
-proc sine::held {table vdd hold {edge fall}} {
+# Sample instants of stage one, its S3 gate falling through VDD/2, and the
+# input held on Cs there
+proc sine::held {table vdd {edge fall}} {
     set times [wave::column $table time]
     set instants [wave::crossings $times [wave::column $table s3] [expr {$vdd / 2.0}] $edge]
-    return [list $instants [wave::held $table $instants $hold]]
+    return [list $instants [wave::held $table $instants]]
 }
 
 # Decision bits in raw order, t9_2 first and t1_0 last
@@ -152,6 +151,65 @@ proc sine::source_error {codes instants amplitude frequency phase vdd} {
     return $best
 }
 
+# SNDR in dB of codes taken at the instants, from a sine fit at the known
+# frequency: the two quadrature amplitudes and the offset by least squares,
+# everything left over counted as noise and distortion.
+proc sine::sndr {codes instants frequency} {
+    if {[llength $codes] != [llength $instants] || [llength $codes] < 4} {
+        error "sine: [llength $codes] codes for [llength $instants] instants, needed at least 4"
+    }
+    set pi [expr {acos(-1.0)}]
+
+    # Normal equations
+    foreach name {ss sc s1 cc c1 n ys yc y1} { set $name 0.0 }
+    foreach code $codes instant $instants {
+        set angle [expr {2.0 * $pi * $frequency * $instant}]
+        set sine [expr {sin($angle)}]
+        set cosine [expr {cos($angle)}]
+        set ss [expr {$ss + $sine * $sine}]
+        set sc [expr {$sc + $sine * $cosine}]
+        set s1 [expr {$s1 + $sine}]
+        set cc [expr {$cc + $cosine * $cosine}]
+        set c1 [expr {$c1 + $cosine}]
+        set n  [expr {$n + 1.0}]
+        set ys [expr {$ys + $code * $sine}]
+        set yc [expr {$yc + $code * $cosine}]
+        set y1 [expr {$y1 + $code}]
+    }
+    lassign [sine::solve3 [list $ss $sc $s1 $sc $cc $c1 $s1 $c1 $n] [list $ys $yc $y1]] a b offset
+
+    set residual 0.0
+    foreach code $codes instant $instants {
+        set angle [expr {2.0 * $pi * $frequency * $instant}]
+        set left [expr {$code - $a * sin($angle) - $b * cos($angle) - $offset}]
+        set residual [expr {$residual + $left * $left}]
+    }
+    set signal [expr {($a * $a + $b * $b) / 2.0}]
+    if {$residual <= 0.0} {
+        error "sine: the fit leaves no residual, so the SNDR is not defined"
+    }
+    return [expr {10.0 * log10($signal / ($residual / $n))}]
+}
+
+# Three linear equations by Cramer's rule; matrix in row order.
+proc sine::solve3 {matrix right} {
+    lassign $matrix a b c d e f g h i
+    set determinant [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
+    if {abs($determinant) < 1e-12 * (abs($a * $e * $i) + 1.0)} {
+        error "sine: the sine fit is singular; the instants do not resolve the frequency"
+    }
+    set result {}
+    foreach column {0 1 2} {
+        set m $matrix
+        foreach row {0 1 2} {
+            lset m [expr {3 * $row + $column}] [lindex $right $row]
+        }
+        lassign $m a b c d e f g h i
+        lappend result [expr {($a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)) / $determinant}]
+    }
+    return $result
+}
+
 # Largest distance of the stage-eight output CM from VDD/2 at the instants.
 proc sine::cm_error {table vdd instants} {
     set times [wave::column $table time]
@@ -165,11 +223,11 @@ proc sine::cm_error {table vdd instants} {
 }
 
 # Whole measurement.  codes holds adc_correct's data after each rising clk
-# edge.  options: vdd amplitude frequency phase latency hold skip count edge.
+# edge.  options: vdd amplitude frequency phase latency skip count edge.
 # Returns a dict of figures and the per-conversion rows.
 proc sine::measure {table codes options} {
     dict with options {}
-    lassign [sine::held $table $vdd $hold $edge] instants held
+    lassign [sine::held $table $vdd $edge] instants held
     if {[llength $instants] < $skip + $count} {
         error "sine: [llength $instants] samples, needed [expr {$skip + $count}]"
     }
@@ -200,6 +258,7 @@ proc sine::measure {table codes options} {
     }
     return [dict create \
         error_lsb [sine::rms $errors] \
+        sndr_db [sine::sndr $codes $instants $frequency] \
         source_error_lsb $sourceError \
         source_delay_ns [expr {$delay * 1e9}] \
         peak_input_v $peak \

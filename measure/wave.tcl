@@ -94,16 +94,17 @@ proc wave::sample {times values at} {
 }
 
 # Differential voltage across stage one's Cs pair, (vinp - topp) - (vinn -
-# topn), read hold seconds after each instant, once S3 is surely open.
-proc wave::held {table instants hold} {
+# topn), at each instant.  Read it where the S3 gate crosses VDD/2, the
+# instant the switch opens.  Later the driver is still tracking, and the
+# floating top plate, loaded by its own parasitic capacitance, follows only
+# part of the input, so the voltage across Cs no longer equals its charge.
+proc wave::held {table instants} {
     set times [wave::column $table time]
-    set later {}
-    foreach instant $instants { lappend later [expr {$instant + $hold}] }
     set held {}
-    foreach vinp [wave::sample $times [wave::column $table vinp] $later] \
-            topp [wave::sample $times [wave::column $table topp] $later] \
-            vinn [wave::sample $times [wave::column $table vinn] $later] \
-            topn [wave::sample $times [wave::column $table topn] $later] {
+    foreach vinp [wave::sample $times [wave::column $table vinp] $instants] \
+            topp [wave::sample $times [wave::column $table topp] $instants] \
+            vinn [wave::sample $times [wave::column $table vinn] $instants] \
+            topn [wave::sample $times [wave::column $table topn] $instants] {
         lappend held [expr {($vinp - $topp) - ($vinn - $topn)}]
     }
     return $held

@@ -31,3 +31,10 @@ lassign [wave::sample $times [dict get $table v(b)] {0.25e-9 2.75e-9}] early lat
 check::near "samples interpolate on a fall" $early 0.75 1e-12
 check::near "samples interpolate on a rise" $late 0.25 1e-12
 check::fails "sample past the end fails" {wave::sample $times [dict get $table v(b)] {4e-9}} "*outside*"
+
+# Voltage across Cs at the instants themselves
+set plates [dict create time {0 1e-9 2e-9} vinp {0.9 1.0 1.1} vinn {0.6 0.5 0.4} topp {0.2 0.2 0.3} topn {0.2 0.2 0.1}]
+lassign [wave::held $plates {0.5e-9 2e-9}] early late
+check::near "held voltage interpolates between rows" $early 0.4 1e-12
+check::near "held voltage takes both plates" $late 0.5 1e-12
+check::fails "held voltage without a top plate fails" {wave::held [dict remove $plates topn] {1e-9}} "*no column 'topn'*"

@@ -10,6 +10,9 @@ to ground or to the supply, and the previous opamp resets its own output to a
 and full scale is VDD/2 peak-to-peak per side, since the reference charge
 comes from the rails.
 
+The datasheet, with the figures over the corners, timing, power by block,
+linearity, noise and layout, is doc/datasheet.rst.
+
 ## 1. Block diagram
 
 Eight identical fully differential 1.5-bit stages feed a 2-bit flash back end,
@@ -207,6 +210,10 @@ are quoted in this section with the commit they ran on.
 | `make crossings` | residue, loop, noise, threshold, cmsweep and startup at the four crossing corners |
 | `make oppoint` | loop bench at ss_cold, for the tail headroom of the opamp and cmamp |
 | `make cmsweep` | opamp and cmamp DC sweep of the output CM |
+| `make power-blocks` | supply power of each block at tt in both speeds (benches/power_blocks.sp) |
+| `make logic` | logic bench, reset test and OpenROAD flow of adc_correct, one run each |
+| `make linearity` | model bench at tt, then a histogram of 65536 model conversions of a ramp for DNL and INL |
+| `make plots` | the datasheet's plots, from a run of `signoff run signoff/adc.toml` (RUN) and model runs at tt |
 
 ### 5.2 Mismatch
 
@@ -305,6 +312,48 @@ is common-centroid with dummies. `signoff run signoff/stage_core.toml`
 checks DRC and LVS and holds the row `capacitor_ratio`, which reads Cs/Cf
 and the reference packet per side from signoff's extraction
 (measure/ratio.tcl).
+
+### 5.6 Model
+
+model/adc_model.sv is a real-number model of the eight stages and the back
+end, clocked as the converter is, which gives the same 19 decision bits to
+adc_correct. Each stage has its capacitor ratio with the opamp's loop gain,
+its reference packet, its two thresholds with their offsets, an
+incomplete-settling term, a memory of the previous input, a third-order
+compression of the residue and its input noise. Every parameter comes from
+a file that model/characterise.tcl writes from block simulations at the
+corner and seed, through the sign-off header and netlist, so that the model
+moves with the extraction and the mismatch draw.
+
+| Parameter | Simulation |
+|---|---|
+| Cs/Cf, packet and comparator networks of each stage | each stage's MIM values with their mismatch draw as ngspice prints them, with the extracted plain capacitors |
+| Thresholds of all 19 comparators | trip search of each comparator behind its network |
+| Loop gain, static gain, noise | .op, .ac and .noise of stage one's amplify network, without mismatch |
+| Settling, memory, compression | transient of stages one and two at the mode's own clock, inputs alternating in sign and level, least squares |
+
+The transient fits stage one, driven by an ideal source, and stage two,
+driven by stage one, and stages two to eight take stage two's dynamics
+(doc/failures.rst, item 25). The model bench (benches/model.tcl)
+characterises its corner and seed, runs 4096 conversions of a -1 dBFS sine
+in bin 2047 of 4096 in Icarus with noise on, and prints the SNDR in fast
+mode and, on a mismatch sample, in narrow mode from narrow block runs, or
+without mismatch at a 12 MHz clock. The spectrum is measured by
+measure/spectrum.tcl. The sine bench characterises its own corner on a
+second core while the converter runs, runs the model with its noise off on
+the inputs held on stage one's Cs, and prints model_error_lsb.
+
+### 5.7 Correction logic
+
+benches/logic_bench.sv drives adc_correct with the model's decisions for a
+sine, a slow ramp and inputs beyond full scale, with ideal and with offset
+thresholds, and checks every code against a sum that it forms from the
+model's decisions and the latency. benches/reset_test.sv asserts reset at
+power-up and in mid-conversion and counts every output bit that is X or Z
+on a clock edge once the latency has passed. flow/adc_correct.tcl takes
+rtl/adc_correct.sv through the stock OpenROAD flow for sky130hd and times
+it at the slow (ss, 1.40 V, 100 C) and fast (ff, 1.65 V, -40 C) Liberty
+corners with a 5 % derate at a 125 ns period.
 
 Design-review findings and their tests are in doc/design_review.rst, and
 each design failure met is in doc/failures.rst.
