@@ -91,12 +91,13 @@ linearity: netlist layout
 
 # ------------------------------------------------------------------ plots ---
 
-# Datasheet plots, drawn by gnuplot from recorded runs: RUN is a run of
-# signoff/adc.toml (its sine and noise benches), and the model spectra come
-# from mismatch sample 1 of a model bench run at typical, which holds both
-# speeds.
-RUN       ?= $(BUILD)/signoff/adc
-MODEL_RUN := $(BUILD)/plots/model
+# Datasheet plots, drawn by gnuplot from recorded runs, and the datasheet's
+# table of every row at every corner: RUN is a run of signoff/adc.toml, and
+# the model spectra come from mismatch sample 1 of a model bench run at
+# typical, which holds both speeds.
+RUN        ?= $(BUILD)/signoff/adc
+RUN_COMMIT ?= $(shell git -C $(RUN)/../../.. rev-parse --short HEAD)
+MODEL_RUN  := $(BUILD)/plots/model
 
 .PHONY: plots
 
@@ -108,6 +109,7 @@ plots: linearity layout-png
 	signoff sim -j 1 $(CONFIG) model --corner tt --samples 2 --out $(MODEL_RUN)
 	gnuplot -e "fast='$(MODEL_RUN)/spec/model/tt_sample_1/spectrum_fast.txt'; narrow='$(MODEL_RUN)/spec/model/tt_sample_1/spectrum_narrow.txt'; output='doc/model_spectrum.png'" doc/plot/spectrum.gp
 	gnuplot -e "data='$(BUILD)/linearity/linearity.txt'; output='doc/linearity.png'" doc/plot/linearity.gp
+	$(TCLSH) doc/plot/characteristics.tcl $(RUN) $(RUN_COMMIT) doc/characteristics.rst
 
 # ----------------------------------------------------------------- layout ---
 

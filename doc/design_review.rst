@@ -95,7 +95,7 @@ schematic at the corner named, through ``signoff sim``.
      - Comparing codes with the pin voltage reads the sampling lag as error.
      - serious
      - Each code is compared with the differential voltage held on stage
-       one's Cs, read 1 ns after its S3 gate falls through VDD/2.
+       one's Cs at the instant its S3 gate falls through VDD/2 (R17).
      - ``tests/test_sine.tcl``: an ideal converter with a 0.4 ns aperture
        delay reads below 0.3 LSB rms; half gain and the rising edge fail.
    * - R8
@@ -127,7 +127,8 @@ schematic at the corner named, through ``signoff sim``.
      - minor
      - Dropped; the output saturates.
      - ``make test-rtl`` drives inputs beyond full scale and checks 0 and
-       1023.
+       1023. The ``logic`` bench drives the model 1.01 to 2 times beyond
+       full scale on both sides, and every code must be 0 or 1023.
 
 2. Findings of the second review
 --------------------------------
@@ -326,3 +327,137 @@ then are entered below in the same form.
        No decision rests on a latch whose inputs move.
      - ``sine`` bench at every corner; ``residue`` bench at every corner
        for the decode's change-over.
+
+5. Review of the drawn core
+---------------------------
+
+Once the corners were closed and stage one's core was drawn, the landed
+circuits, benches and measurements were read again by a reviewer who had
+no part in them, with runs of the noise bench, an operating point and a
+residue deck at tt and separate runs of the sine deck. The plan changed
+for these findings was then reviewed in turn (R23 to R27), and R28 comes
+from converter runs at ss_hot with a slower clock and in narrow mode. R17,
+R19, R22 and R27 are repaired with the model and its benches. R18, R20,
+R21 and R23 to R26 come with the opamp redesign, and R28 is measured now
+and repaired with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R17
+     - The sine rows read the voltage across Cs 1 ns after S3's gate
+       crosses VDD/2, while the driver still tracks and the floating top
+       plate (about 180 fF besides Cs) follows only part of the input. The
+       reading moved by about 13 % of the input's change.
+     - serious
+     - ``wave::held`` reads the voltage across Cs at the crossing itself,
+       for the sine, narrow sine and residue benches alike.
+     - ``tests/test_sine.tcl``: a synthetic plate with a 13 % parasitic
+       and a moving input reads the charge within 0.1 mV at the crossing,
+       and the reading 1 ns later is 2 mV off and fails. ``sine`` rows in
+       CI. The CI run of commit 1a60e50 reads 0.63 LSB rms at tt, 1.34 at
+       ss_hot, 1.02 at ss_cold and 0.52 at ff_cold, against 1.63, 1.97,
+       1.79 and 1.64 LSB with the later reading on commit 1dbdc49.
+   * - R18
+     - The extracted comparator networks couple the threshold line
+       unequally to their nodes, so the stage thresholds read +-147 mV
+       against +-187.5 mV.
+     - serious
+     - Comes with the redrawn core: the threshold line mirrored between
+       the four networks, the input lines shielded, C2 sized for what
+       remains.
+     - Not built yet. The model reads each threshold from the circuit
+       (``model`` bench, ``threshold_hi_mv`` and ``threshold_lo_mv``).
+   * - R19
+     - Stage one's comparator networks left reset 0.12 ns before trk rose
+       at tt (0.11 to 0.22 ns over the corners).
+     - serious
+     - trk rises on a NOR of the amplify phase and a copy of it delayed
+       by two inverters, the first at L = 1, so it rises about 0.8 ns
+       later. Its falling edge is unchanged, because the driver's return
+       to vgnd1 starts the charge transfer.
+     - ``residue`` bench prints ``reset_margin_ns`` at every corner:
+       0.93 ns at tt, 1.23 ns at ss_hot, 1.53 ns at ss_cold and 0.68 ns
+       at ff_cold in the CI run of commit 1a60e50.
+   * - R20
+     - The schematic writes total widths with nf, which ngspice bins
+       differently from the drawn per-finger devices.
+     - serious
+     - Comes with the opamp redesign: devices written per finger with m.
+     - Not built yet.
+   * - R21
+     - The opamp's folded-cascode sinks give over half of the opamp noise
+       term, and the input noise row is missed at every corner.
+     - serious
+     - Comes with the opamp redesign.
+     - ``noise`` bench at every corner in both speeds; the row
+       ``input_noise`` stays pending.
+   * - R22
+     - The CI sine runs took 55 to 60 minutes of their 70, because the
+       decode made each Newton iteration 38 % dearer.
+     - serious
+     - Each converter bench's minutes are half again its longest measured
+       run (91 minutes for the sine run).
+     - The README's minutes table from the CI run of commit 1a60e50,
+       whose longest sine run took 66.5 minutes.
+   * - R23
+     - A triode-MOS Miller resistor at about 0.75 V reads 375 kohm to
+       1.1 Mohm at ss_cold, 1.4 V.
+     - serious
+     - The Miller resistor stays res_high_po, or the compensation goes
+       through the cascode sources. Comes with the opamp redesign.
+     - Not built yet.
+   * - R24
+     - A fixed sink part beside a small CM-controlled part latches the
+       outputs at VDD at ss_cold.
+     - serious
+     - The whole sink stays on cmc. Comes with the opamp redesign.
+     - Not built yet.
+   * - R25
+     - The compression at ss_hot alone costs about 0.8 LSB of third
+       harmonic, so a faithful model misses 56 dB there.
+     - serious
+     - The compression is budgeted at about 2.5 LSB at full scale. The
+       ``residue`` bench reads the error at plus and minus 0.9 of full
+       scale, and the sine bench prints the transistor SNDR.
+     - ``residue`` bench, ``error_ninety_mv``; the project's row
+       ``sine_sndr`` at every corner. In the CI run of commit 1a60e50
+       the residue error at plus and minus 0.9 of full scale reads
+       0.76 mV at ss_hot, and ``sine_sndr`` 53.7 dB at ss_hot and 55.5 dB
+       at ss_cold, both listed in signoff/pending. The repair comes with
+       the opamp redesign.
+   * - R26
+     - A model that scales stage one's settling to the later stages misses
+       a bias taper.
+     - serious
+     - Every stage runs on stage one's bias today. The model fits stage
+       two on stage one's residue and gives its dynamics to stages two to
+       eight, with each stage's own capacitor draw.
+     - ``model`` bench, ``stage2_*`` figures. A taper comes with the opamp
+       redesign and needs its own characterisation.
+   * - R27
+     - With a quarter to spare, the ss_cold sine run sat at 80 % of its
+       limit, and the model rows bring CI near 85 of 90 minutes.
+     - serious
+     - Minutes half again the longest measured run. The sine bench
+       characterises its model on a second core while the converter
+       runs, so its run is no longer.
+     - The README's minutes table. The CI run of commit 1a60e50 took
+       @@CIMIN@@ minutes in all.
+   * - R28
+     - The SNDR lost at 1.4 V is a slew loss of the first stage.
+     - serious
+     - Comes with the opamp redesign. The model fits memory and
+       compression from a stage transient at the mode's own clock, so it
+       carries the loss.
+     - ``sine`` bench ``sndr_db`` and ``model`` bench at every corner.
+       The CI run of commit 1a60e50 reads 53.7 dB at ss_hot and
+       55.5 dB at ss_cold from the transistors, and the model 51.6 to
+       52.9 dB at ss_hot and 54.3 to 56.1 dB at ss_cold over six samples.
+       The model agrees with the transistor codes within 0.81 LSB rms.

@@ -474,3 +474,17 @@ signoff/adc.toml narrow_sine --corner ff_cold --samples 2``). The narrow
 sine row runs without mismatch and does not see it. Fast mode and the
 other corners are clear on six samples. The cause in the CM loop is not
 found yet, and the loop is redesigned with the opamp's first stage.
+
+29. CI run over its 90 minutes
+------------------------------
+
+The CI run of commit 1a60e50 took 97 minutes and failed on one planted
+fault. signoff runs eight simulations at a time in the order of the rows,
+so the four sine runs started ten minutes in, behind the loop and start-up
+runs, and took 60.0 to 66.5 minutes. The planted faults run after the rows,
+and the model fault ran its 24 model runs two at a time, for 20 minutes.
+That fault could catch nothing, because model_sndr_fast already fails
+without it, so it is listed in signoff/pending until the opamp redesign
+meets the row. The decode change made each Newton iteration of the
+converter about 38 % dearer, and a leaner stage_logic is the next step to
+bring the run back within its time.

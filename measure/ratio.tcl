@@ -100,21 +100,29 @@ proc ratio::facing {capacitors net} {
     return [lindex $others 0]
 }
 
+# Cs, Cf, C and 3/4 C of one side (p or n)
+proc ratio::side {capacitors side} {
+    set input  [dict get {p vinp n vinn} $side]
+    set output [dict get {p outn n outp} $side]
+    set sampling [ratio::between $capacitors top_$side $input]
+    set feedback [ratio::between $capacitors sum_$side $output]
+    set plate [ratio::facing $capacitors refc_$side]
+    set whole [ratio::between $capacitors refc_$side $plate]
+    set part [ratio::between $capacitors ref34_$side $plate]
+    foreach value [list $sampling $feedback $whole $part] label {Cs Cf C {3/4 C}} {
+        if {$value <= 0.0} { error "ratio: no $label on side $side" }
+    }
+    return [list $sampling $feedback $whole $part]
+}
+
 # Cs/Cf and (C - 3/4 C)/Cs per side, and the worst error in percent
 # against 2 and 1/8
 proc ratio::measure {path} {
     set capacitors [ratio::capacitors $path]
     set figures {}
     set worst 0.0
-    foreach side {p n} input {vinp vinn} top {top_p top_n} sum {sum_p sum_n} output {outn outp} {
-        set sampling [ratio::between $capacitors $top $input]
-        set feedback [ratio::between $capacitors $sum $output]
-        set plate [ratio::facing $capacitors refc_$side]
-        set whole [ratio::between $capacitors refc_$side $plate]
-        set part [ratio::between $capacitors ref34_$side $plate]
-        foreach value [list $sampling $feedback $whole $part] label {Cs Cf C {3/4 C}} {
-            if {$value <= 0.0} { error "ratio: no $label on side $side" }
-        }
+    foreach side {p n} {
+        lassign [ratio::side $capacitors $side] sampling feedback whole part
         set gain [expr {$sampling / $feedback}]
         set packet [expr {($whole - $part) / $sampling}]
         dict set figures cs_cf_$side $gain

@@ -145,15 +145,8 @@ proc model::core_ratios {mim plain values} {
     }
     set gain 0.0
     set packet 0.0
-    foreach side {p n} input {vinp vinn} top {top_p top_n} sum {sum_p sum_n} output {outn outp} {
-        set sampling [ratio::between $capacitors $top $input]
-        set feedback [ratio::between $capacitors $sum $output]
-        set plate [ratio::facing $capacitors refc_$side]
-        set whole [ratio::between $capacitors refc_$side $plate]
-        set part [ratio::between $capacitors ref34_$side $plate]
-        foreach value [list $sampling $feedback $whole $part] label {Cs Cf C {3/4 C}} {
-            if {$value <= 0.0} { error "model: no $label on side $side" }
-        }
+    foreach side {p n} {
+        lassign [ratio::side $capacitors $side] sampling feedback whole part
         set gain [expr {$gain + $sampling / $feedback / 2.0}]
         set packet [expr {$packet + ($whole - $part) / $feedback / 2.0}]
     }

@@ -1,0 +1,337 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst : potlowrail 10-bit pipeline ADC datasheet
+.. ---------------------------------------------------------------------------
+
+potlowrail 10-bit 8 MS/s pipeline ADC
+=====================================
+
+1. Description
+--------------
+
+potlowrail is a 10-bit pipeline analog-to-digital converter for the
+baseband receive path of a sub-GHz radio, on SKY130 (nfet_01v8, pfet_01v8,
+cap_mim_m3_1 and res_high_po). It converts at 8 MS/s, or at 2 MS/s with
+every analog bias at a quarter when ``narrow`` is high, from one 1.5 V core
+rail. A switch at mid-supply does not conduct on this rail, so every stage
+uses opamp-reset switching: each switch ties to ground or to the supply,
+and the previous opamp resets its own output to a 0.2 V level (gnd1)
+instead of being switched off. The reference charge comes from the rails,
+so full scale is VDD/2 peak-to-peak per side and tracks the supply. There
+is no trim, and every figure is untrimmed.
+
+Eight identical fully differential 1.5-bit stages feed a 2-bit flash back
+end. Each stage holds an MDAC (Cs = 1.2 pF, Cf = 0.6 pF and a reference
+pair of 0.6 pF and 0.45 pF per side), a two-stage Miller opamp with a
+folded-cascode PMOS-input first stage, a common-mode amplifier that senses
+through a res_high_po divider, a flipped-voltage-follower gnd1 buffer, two
+dynamic comparators behind capacitive threshold networks, and its local
+logic. ``adc_correct`` aligns the 19 decisions and adds them with 1.5-bit
+redundancy.
+
+::
+
+  vinp/vinn (driver tracks while trk is high, holds vgnd1 while it is low)
+      |
+      v
+  [stage 1]-->[stage 2]--> ... -->[stage 8]-->[back end, 2 b]
+      | t1[1:0]   | t2              | t8          | t9[2:0]
+      +-----------+------- ... -----+-------------+--> [adc_correct] --> data[9:0]
+  clk ----> [clockgen] --> phases Aa, A, Ba, B to every stage and the back end, trk out
+  ibias, narrow --> [bias] --> one reference current per stage
+  vgnd1 --> [gnd1_buffer] in every stage
+
+The technique follows the opamp-reset converter of Lei Wu, *Low-Voltage
+Pipeline A/D Converter* (M.S. thesis, Oregon State University, 1999),
+sections 2.2, 3.3 and 3.4. This converter is fully differential with a
+common-mode loop in every stage.
+
+2. Ports
+--------
+
+The analog macro ``adc`` (spice/adc.spice) has the ports in the following
+table.
+
+===========  =========  ==============================================  ==========================================
+Port         Direction  Level                                           Function
+===========  =========  ==============================================  ==========================================
+vdd, vss     supply     1.4 to 1.6 V                                    Analog and switch supply
+vinp, vinn   in         VDD/2 +- VDD/4 per side while trk is high,      Input from an opamp-reset driver
+                        vgnd1 while low
+clk          in         CMOS, 50 % duty                                 8 MHz, or 2 MHz when narrow is high
+narrow       in         CMOS                                            High selects 2 MS/s and quarter bias
+ibias        in         10 uA into the pin                              Reference current
+vgnd1        in         0.2 V, sinks at most 50 uA                      gnd1 reference
+trk          out        CMOS                                            High while the input must track
+tK_1, tK_0   out        CMOS                                            Stage K decisions, above +VDD/8 and -VDD/8
+t9_2 .. 0    out        CMOS                                            Back-end decisions, above +VDD/4, 0, -VDD/4
+===========  =========  ==============================================  ==========================================
+
+The correction logic ``adc_correct`` (rtl/adc_correct.sv) has the ports in
+the following table.
+
+==========  =========  ===================================================================
+Port        Direction  Function
+==========  =========  ===================================================================
+clk         in         Converter clock
+rst_n       in         Synchronous reset, active low
+raw[18:0]   in         {t9_2, t9_1, t9_0, t8_1, t8_0, ..., t1_1, t1_0}
+data[9:0]   out        Sum over k of (tK_1 + tK_0) 2^(9-k) plus the three back-end bits
+==========  =========  ===================================================================
+
+The sum spans exactly 0 to 1023, so an input beyond full scale saturates
+there and no over-range flag exists.
+
+3. Operating conditions
+-----------------------
+
+The converter is specified over the conditions in the following table.
+Every figure of this datasheet is taken at the four sign-off corners of
+section 4 unless it names another.
+
+==================================  =================================
+Condition                           Range
+==================================  =================================
+Supply VDD                          1.4 to 1.6 V
+Temperature                         0 to 85 C
+Clock                               8 MHz, or 2 MHz when narrow
+Full scale, differential            +-VDD/2 (+-0.75 V at 1.5 V)
+Input common mode while tracking    VDD/2
+Reference current ibias             10 uA
+gnd1 reference vgnd1                0.2 V
+==================================  =================================
+
+The sign-off corners are listed in the following table.
+
+=========  =======  =====  ===========  =====================
+Corner     Process  VDD    Temperature  Resistors, capacitors
+=========  =======  =====  ===========  =====================
+tt         tt       1.5 V  27 C         typical
+ss_hot     ss       1.4 V  85 C         high
+ss_cold    ss       1.4 V  0 C          high
+ff_cold    ff       1.6 V  0 C          low
+=========  =======  =====  ===========  =====================
+
+4. Electrical characteristics
+-----------------------------
+
+Every row of the specification is judged by ``signoff run
+signoff/adc.toml`` at the four corners. The converter benches simulate
+every analog block as transistors: stage one's core (MDAC, opamp, cmamp and
+gnd1 buffer) is the Magic extraction of its layout and stands for the core
+of all eight stages, and the comparators, stage logic, clock generator,
+bias and back end are simulated from their schematics. The model rows come
+from the real-number model with parameters characterised at the same corner
+and mismatch seed. Mismatch samples 1 to 6 are run where a row asks for
+them.
+
+.. include:: characteristics.rst
+
+5. Transistor SNDR
+------------------
+
+The sine bench converts 128 samples of a -1 dBFS sine at 61/128 of the
+sample rate with the whole converter on transistors, corrects them in the
+RTL of ``adc_correct``, and fits a sine of the known frequency to the codes.
+The following table gives its figures from the CI run of commit 1a60e50,
+on the extracted core. The code error is the rms difference between each
+code and the voltage held on stage one's Cs when S3 opens, and the model
+error is the rms difference from the model's codes for the same held
+inputs, with the model's noise off.
+
+=========  =========  ==============  ==================  ===============  ==============
+Corner     SNDR (dB)  Code error      Against the         Model error      Stage-eight
+                      (LSB rms)       applied sine        (LSB rms)        CM error (mV)
+                                      (LSB rms)
+=========  =========  ==============  ==================  ===============  ==============
+tt         59.10      0.63            0.53                0.58             3.7
+ss_hot     53.73      1.34            1.25                0.81             5.1
+ss_cold    55.49      1.02            0.92                0.76             7.8
+ff_cold    59.87      0.52            0.41                0.59             5.2
+Limit      56         2 (tt), 3       3                   1                100
+=========  =========  ==============  ==================  ===============  ==============
+
+SNDR is short of 56 dB at ss_hot and ss_cold, both at 1.4 V, and the row
+stays open in section 11.
+
+The loss at 1.4 V is dynamic: each amplify phase steps the opamp outputs
+from gnd1 to VDD/2 plus or minus VDD/4, and the first stage slews on its
+cascode branch. At ss_hot the codes carry a memory of the previous input
+and a third-order compression of the residue, which the model fits from a
+stage transient at the same clock. The figure below shows the code error
+against the held input at tt and ss_hot.
+
+.. image:: sine_codes.png
+   :width: 560
+
+6. Timing and latency
+---------------------
+
+Odd stages and the back end sample while clk is high and amplify while it
+is low, and even stages do the reverse. Within each phase an advanced
+phase closes the sampling and summing-node switches, and the delayed phase
+rises once the comparators have decided and the reference pair is
+steered. trk rises about 0.8 ns after the amplify phase of stage one, so
+that the comparator networks have left reset before the input moves. The
+following table gives the residue bench's figures in fast mode from the CI
+run of commit 1a60e50.
+
+=======================================  ======  ======  =======  =======
+Figure                                   tt      ss_hot  ss_cold  ff_cold
+=======================================  ======  ======  =======  =======
+Delayed phase A after Aa (ns)            5.62    7.77    7.76     4.25
+Delayed phase B after Ba (ns)            5.68    7.75    7.77     4.27
+Comparator reset released before trk     0.93    1.23    1.53     0.68
+rises (ns, at least 0.5)
+Residue error at 3/4 full scale (mV)     0.45    0.59    0.32     0.55
+Residue error at 0.9 full scale (mV)     0.52    0.76    0.28     0.65
+=======================================  ======  ======  =======  =======
+
+``adc_correct`` captures odd stages and the back end on the rising clock
+edge and even stages on the falling edge, and its code is valid 5 rising
+edges after the falling edge at which stage one sampled. Its OpenROAD run
+for sky130_fd_sc_hd at a 125 ns period with a 5 % derate gave the slacks
+in the following table (CI run of commit 1a60e50), with no routing
+violation.
+
+=============================  ==========
+Figure                         Slack (ns)
+=============================  ==========
+Setup, ss 1.40 V 100 C         29.970
+Hold, ss 1.40 V 100 C          1.083
+Setup, ff 1.65 V -40 C         39.469
+Hold, ff 1.65 V -40 C          0.116
+=============================  ==========
+
+7. Power by block
+-----------------
+
+The power-by-block bench gives each block its own supply branch and
+averages each branch's current over clock cycles 4 to 12 of a converting
+sine. The following table gives its figures at tt
+from ``make power-blocks`` on the circuits of commit 1a60e50, with the
+extracted core. The 10 uA reference current into ``ibias`` is not in the
+table.
+
+=============  ===============  ===============
+Block          8 MS/s (mW)      2 MS/s (mW)
+=============  ===============  ===============
+Stage 1        2.314            0.598
+Stage 2        2.318            0.598
+Stage 3        2.319            0.599
+Stage 4        2.280            0.589
+Stage 5        2.293            0.592
+Stage 6        2.306            0.592
+Stage 7        2.306            0.596
+Stage 8        2.300            0.593
+Back end       0.010            0.003
+Clock          0.020            0.005
+Bias           below 0.001      below 0.001
+Total          18.481           4.779
+Limit          26               7
+=============  ===============  ===============
+
+Each stage draws about 1.54 mA at 8 MS/s and 0.40 mA at 2 MS/s, so the
+quarter bias of narrow mode leaves 26 % of the fast-mode power. The bias block's own branch carries only its
+leakage, because its current comes from the ``ibias`` pin.
+
+8. Linearity
+------------
+
+``make linearity`` characterises the model at tt without mismatch, runs it
+on a ramp 2 % beyond both ends of full scale over 65536 conversions with
+its noise on, and takes DNL and INL from the code histogram. On the
+circuits of commit 1a60e50 it read a largest DNL of 0.78 LSB and a largest INL of 1.74 LSB,
+with no missing code. The figure below shows
+both against the code.
+
+.. image:: linearity.png
+   :width: 560
+
+The model's spectra near Nyquist at 8 and 2 MS/s, mismatch sample 1 at tt,
+are shown below (``make plots``).
+
+.. image:: model_spectrum.png
+   :width: 560
+
+9. Noise
+--------
+
+ngspice has no periodic noise analysis, so the input-referred noise is an
+estimate. The opamp term is the differential output noise of .noise in
+stage one's amplify network from 1 kHz to 10 GHz, referred to the input,
+and the S3 and S5 terms are kT/C of the sampling and reset capacitors at
+the corner's capacitor unit. The following table gives the terms at 85 C
+from the CI run of commit 1a60e50, on the extracted core.
+
+=========  ======  =========  ==============  ==============  ==========
+Corner     Speed   Opamp      S3 kT/C (uV)    S5 kT/C (uV)    Input (uV)
+                   (uV)
+=========  ======  =========  ==============  ==============  ==========
+tt         8 MS/s  218.7      131.1           64.3            263.0
+tt         2 MS/s  222.5      131.1           64.3            266.2
+ss         8 MS/s  219.9      122.8           60.2            258.9
+ss         2 MS/s  223.2      122.8           60.2            261.8
+ff_cold    8 MS/s  219.1      140.6           68.9            269.3
+ff_cold    2 MS/s  223.1      140.6           68.9            272.5
+Limit                                                         200
+=========  ======  =========  ==============  ==============  ==========
+
+The two ss corners differ only in temperature, so at 85 C they give the
+same figures. The input noise is over its 200 uV limit at every corner,
+and the row stays open in section 11.
+
+The largest contributors to the opamp term at tt in fast mode are given
+in the figure below, each with its extracted geometry (width per finger
+in um, length in um and finger count). The two folded-cascode sinks on
+cm_in give over half of the opamp term.
+
+.. image:: noise.png
+   :width: 560
+
+10. Layout
+----------
+
+Stage one's core is drawn in Magic by layout/stage_core.tcl and measures
+314 um by 409 um. The MIM array is mirrored common-centroid within a ring of
+dummies, and the opamp's input pair is common-centroid with dummies.
+``signoff run signoff/stage_core.toml`` read @@LAYOUT_CHECKS@@ in the CI run
+of commit 1a60e50. The extraction merges parallel fingers and stands for
+every stage's core in the converter benches.
+
+.. image:: stage_core.png
+   :width: 560
+
+11. Figures not met
+-------------------
+
+The following figures are not met in the CI run of commit 1a60e50. Each
+stays listed in signoff/pending with its figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Row
+     - Worst figure
+     - Reason
+   * - Input-referred noise (200 uV)
+     - 272.5 uV at ff_cold, 2 MS/s
+     - The opamp's folded-cascode sinks give over half of the opamp term, and the first stage is redesigned for it.
+   * - Transistor SNDR (own row, 56 dB)
+     - 53.7 dB at ss_hot, 55.5 dB at ss_cold
+     - The first stage slews in each amplify phase at 1.4 V, which leaves a memory of the previous input and a compression of the residue.
+   * - Model SNDR at 8 MS/s (56 dB)
+     - 51.6 dB at ss_hot, mismatch sample 6
+     - The model carries the same slew loss as the transistor codes.
+   * - Model SNDR at 2 MS/s (56 dB)
+     - 26.0 dB at ff_cold, mismatch sample 2
+     - Stage one's common-mode loop holds both outputs near ground in narrow mode on two of six mismatch draws, and the converter shows it too.
+   * - Model SNDR at 12 MS/s (stretch, 58 dB)
+     - 32.4 dB at ss_hot
+     - Stage two does not settle at a 12 MHz clock. The row is a stretch goal and gates nothing.
+   * - Opamp phase margin at the crossings (55 deg)
+     - 48.0 deg at x_ss_rc_low, 2 MS/s
+     - One Miller resistor does not suit both speeds.
+   * - Opamp loop gain at the crossings (60 dB)
+     - 58.2 dB at x_ff_hot_low, 2 MS/s
+     - The amplify network carries one reference pair on its summing node, which lowers the loop gain at the fast, hot, low-supply crossing.

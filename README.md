@@ -43,26 +43,23 @@ Stage one's core (mdac, opamp, cmamp and gnd1 buffer) is drawn in Magic,
 and its extraction stands in for the core of all eight stages in every
 bench of CI. The comparators, stage logic, clock generator, bias and back
 end are simulated from their schematics. The table gives the worst value
-over the four corners, in both speeds where a row asks for them.
+over the four corners, in both speeds and over the mismatch samples where a
+row asks for them.
 
 The extracted column comes from the CI run of `.ci/run` on a clean clone of
-commit 1dbdc49, except the noise row, which comes from `signoff sim
-signoff/adc.toml noise` at the four corners on the following commit, whose
-noise deck sets stage one's decision latches (doc/failures.rst, item 22).
-The extraction is written in a fixed order since that commit, so a run
-repeats: the sine runs of CI gave the same figures to the last digit as
-runs of the same circuits made before the commit. The schematic column comes from
-`signoff sim --schematic` runs of the residue, loop and noise benches on
-commit aec1720, before the decode change of doc/failures.rst, item 21,
-which moved the loop and noise figures (item 22); they were not run again
-on the schematic. The whole-converter benches were not run on the
-schematic for these circuits, so their schematic cells are empty. The four
-leaves carry no wire-load capacitors since the core was drawn, so the
-schematic figures are without wiring.
+commit 1a60e50. The schematic column comes from `signoff sim
+--schematic` runs of the residue, loop and noise benches on commit aec1720,
+before the decode change of doc/failures.rst, item 21, which moved the loop
+and noise figures (item 22); they were not run again on the schematic. The
+whole-converter benches and the model were not run on the schematic, so
+their schematic cells are empty. The four leaves carry no wire-load
+capacitors since the core was drawn, so the schematic figures are without
+wiring. The model rows take their parameters from the extracted core, and
+the logic and flow rows have no corner.
 
 | Row | Limit | Schematic | Extracted core | Status |
 |---|---|---|---|---|
-| Stage-one residue error at 3/4 full scale | at most 1 mV | 0.21 mV, ff_cold | 0.49 mV, ff_cold | met |
+| Stage-one residue error at 3/4 full scale | at most 1 mV | 0.21 mV, ff_cold | 0.59 mV, ss_hot | met |
 | Input-referred noise, .noise and kT/C estimate, 85 C | at most 200 uV | 253 uV, ff_cold fast | 272 uV, ff_cold narrow | missed, pending |
 | Opamp phase margin, worst of four networks | at least 55 deg | 57.6 deg, ss_cold fast | 59.4 deg, tt narrow | met |
 | Opamp DC loop gain, amplify networks | at least 60 dB | 65.6 dB, ff_cold narrow | 60.8 dB, ff_cold narrow | met |
@@ -70,26 +67,36 @@ schematic figures are without wiring.
 | gnd1 buffer loop phase margin | at least 50 deg | 52.6 deg, ss_cold narrow | 53.4 deg, ss_cold narrow | met |
 | Loop bench DC point against the transient (own row) | at most 20 mV | 16.4 mV, ss_cold fast | 13.0 mV, ss_cold fast | met |
 | Start-up, cycles to every stage CM within 100 mV | at most 8 | | 2, ss_cold fast | met |
-| Sine error at typical, 128 conversions | at most 2 LSB rms | | 1.63 LSB, tt | met |
-| Sine error at every corner | at most 3 LSB rms | | 1.97 LSB, ss_hot | met |
-| Codes against the applied sine, one delay fitted (own row) | at most 3 LSB rms | | 1.27 LSB, ss_hot | met |
-| Stage-eight output CM from VDD/2 | at most 100 mV | | 7.9 mV, ss_cold | met |
-| Narrow-mode conversion, 8 codes at 2 MS/s (own row) | at most 3 LSB rms | | 0.55 LSB, tt | met |
+| Sine error at typical, 128 conversions | at most 2 LSB rms | | 0.63 LSB, tt | met |
+| Sine error at every corner | at most 3 LSB rms | | 1.34 LSB, ss_hot | met |
+| Codes against the applied sine, one delay fitted (own row) | at most 3 LSB rms | | 1.25 LSB, ss_hot | met |
+| Transistor SNDR of the 128 codes, sine fit (own row) | at least 56 dB | | 53.7 dB, ss_hot | missed, pending |
+| Stage-eight output CM from VDD/2 | at most 100 mV | | 7.8 mV, ss_cold | met |
+| Narrow-mode conversion, 8 codes at 2 MS/s (own row) | at most 3 LSB rms | | 0.43 LSB, ff_cold | met |
 | Power at 8 MS/s | at most 26 mW | | 18.5 mW, tt | met |
 | Power at 2 MS/s | at most 7 mW | | 4.78 mW, tt | met |
-| Model rows and model agreement | | | | the model is not built yet |
-| Logic bench, reset test and flow rows | | | | not built yet |
+| Model codes against transistor codes, rms | at most 1 LSB | | 0.81 LSB, ss_hot | met |
+| Model SNDR at 8 MS/s, six mismatch samples | at least 56 dB | | 51.6 dB, ss_hot sample 6 | missed, pending |
+| Model SNDR at 2 MS/s, six mismatch samples | at least 56 dB | | 26.0 dB, ff_cold sample 2 | missed, pending |
+| Model SNDR at 12 MS/s (stretch) | at least 58 dB | | 32.4 dB, ss_hot | missed, gates nothing |
+| Logic bench failures, conversions checked | 0, at least 4096 | | 0 of 8704 | met |
+| Reset test, unknown output bits | 0 | | 0 | met |
+| Flow routing violations, worst slack | 0, at least 0 ns | | 0, 0.116 ns (fast hold) | met |
+| Flow derate, clock period | at least 5 %, at most 125 ns | | 5 %, 125 ns | met |
 
-The sine rows are met at every corner: 1.63 LSB rms at tt, 1.64 at
-ff_cold, 1.97 at ss_hot and 1.79 at ss_cold against the voltage held on
-stage one's Cs, and 0.41 to 1.27 LSB against the applied sine. Before the
-decode change, a few codes of 128 were 55 to 540 LSB off at tt and ff_cold
-(doc/failures.rst, item 21). The narrow-mode run converts 8 inputs in all
-three decision regions of stage one within 0.38 to 0.55 LSB rms at every
-corner. The opamp loop gain and the noise now come from the amplify
-network with one reference pair on its summing node, as in every
-conversion; before, the benches' decode held no decision and read 3 to
-4 dB more loop gain and 20 to 30 uV less noise (item 22).
+The sine rows read the voltage held on stage one's Cs at the crossing of
+S3's gate, when S3 opens (doc/failures.rst, item 23). With it the code
+error reads 0.63 LSB rms at tt, 1.34 at ss_hot, 1.02 at ss_cold and 0.52
+at ff_cold, against 1.63, 1.97, 1.79 and 1.64 LSB with the reading 1 ns
+later on commit 1dbdc49. The transistor SNDR of the 128 codes is 59.1 dB at
+tt and 59.9 dB at ff_cold, but 53.7 dB at ss_hot and 55.5 dB at ss_cold,
+short of the 56 dB that the model is held to. The loss at 1.4 V is
+dynamic (doc/design_review.rst, R28), and the opamp is to be redesigned for
+it. The model agrees with the transistor codes within 0.58 to 0.81 LSB rms
+at every corner. On mismatch samples 1 and 2 at ff_cold the converter
+fails in narrow mode, because stage one's common-mode loop holds its
+outputs at ground (doc/failures.rst, item 28); the narrow sine row runs
+without mismatch and does not see it, and the model row does.
 
 ## 3. Ports
 
@@ -160,29 +167,27 @@ so they are close to CPU minutes on a loaded machine.
 
 | Bench | Circuit | Runs | Minutes at tt | Longest, corner | Limit |
 |---|---|---|---|---|---|
-| residue | stage one and two, clock generator, bias, driver, 11 cycles | 4 | 0.3 | 0.4, ss_cold | 20 |
-| loop | four opened stage networks with their loads, .op and five .ac | 8 | 2.8 fast, 3.3 narrow | 4.8, ss_cold | 30 |
+| residue | stage one and two, clock generator, bias, driver, 13 cycles | 4 | 0.7 | 0.7, tt | 20 |
+| loop | four opened stage networks with their loads, .op and five .ac | 8 | 5.4 fast, 5.3 narrow | 7.3, ss_cold fast | 30 |
 | noise | stage one in amplification, .op, .ac and .noise | 8 | 0.1 | 0.1 | 10 |
-| startup | whole converter, supply ramp and held-output start | 8 | 4.4 fast, 3.6 narrow | 4.4, tt | 60 |
-| power | whole converter, 12 cycles | 2 | 3.5 fast, 3.5 narrow | tt only | 60 |
-| sine | whole converter, 138 cycles, then adc_correct in Icarus | 4 | 38.6 | 39.5, ss_cold | 70 |
-| narrow_sine | whole converter at 2 MS/s, 18 cycles, then adc_correct | 4 | 9.5 | 9.9, ss_cold | 40 |
+| startup | whole converter, supply ramp and held-output start | 8 | 5.2 fast, 4.9 narrow | 7.2, ff_cold fast | 11 |
+| power | whole converter, 12 cycles | 2 | 9.0 fast, 9.6 narrow | tt only | 15 |
+| sine | whole converter, 138 cycles, adc_correct in Icarus, model characterised beside it | 4 | 61.9 | 66.5, ss_cold | 100 |
+| narrow_sine | whole converter at 2 MS/s, 18 cycles, then adc_correct | 4 | 13.1 | 13.9, ss_hot | 21 |
+| model | block characterisation, then 4096 model conversions in Icarus | 28 | 1.9 to 2.4 | 2.4, tt sample 1 | 5 |
+| logic, reset, flow | adc_correct in Icarus and through OpenROAD | 3 | under 0.1, under 0.1, 1.2 | | 2, 1, 5 |
 | cmsweep | opamp and cmamp, DC sweep (make cmsweep only) | 0 | under 1 | | 5 |
+| power_blocks | whole converter by block, 12 cycles (make power-blocks only) | 0 | | | 15 |
 
-These times come from the CI run of commit aec1720. The whole run took 48
-minutes, of which `signoff run signoff/adc.toml` took 2802 s for its rows.
-The CI run of commit 1dbdc49 took 70 minutes, 4157 s of them in
-`signoff run signoff/adc.toml`, and its sine runs took 55.4 (ff_cold), 56.3
-(tt), 56.8 (ss_hot) and 60.3 (ss_cold) minutes, within 20 % of their
-70-minute limit. A 0.5 us stretch of the tt sine deck ran as fast with the
-decode change as without it (1.7 and 1.8 minutes alone), so the cause of
-the longer runs is not known yet.
-The four sine runs set that time, so the 30-minute aim of the specification
-is not met. No run came within 20 % of its limit. The CI run of commit
-2e10c4f, with a few short runs beside it, took 58 minutes and up to 48.8
-minutes for a sine run. The converter runs simulate the extraction with
-each group of parallel fingers merged into one device, which cut their
-time by about a third (doc/failures.rst, item 17).
+These times come from the CI run of commit 1a60e50, which took
+@@CIMIN@@ minutes in all. signoff runs eight simulations at a time, in the
+order of the rows, so the four sine runs start about ten minutes in and
+set the length of the run. The decode change added 46 transistors to each
+stage_logic, and each Newton iteration of the converter costs about 38 %
+more since, so the sine runs take about half again as long as before. The
+30-minute aim of the specification is not met. The converter runs simulate
+the extraction with each group of parallel fingers merged into one device,
+which cut their time by about a third (doc/failures.rst, item 17).
 
 The sine and power decks use ngspice's default sparse solver and the
 residue and startup decks use KLU, each the faster of the two when timed at
