@@ -158,7 +158,9 @@ from gnd1 to VDD/2 plus or minus VDD/4, and the first stage slews on its
 cascode branch. At ss_hot the codes carry a memory of the previous input
 and a third-order compression of the residue, which the model fits from a
 stage transient at the same clock. The figure below shows the code error
-against the held input at tt and ss_hot.
+against the held input at tt and ss_hot, from ``signoff sim`` runs of the
+sine bench on the circuits of commit 1a60e50, whose figures equal those of
+its CI run.
 
 .. image:: sine_codes.png
    :width: 560
@@ -175,16 +177,15 @@ that the comparator networks have left reset before the input moves. The
 following table gives the residue bench's figures in fast mode from the CI
 run of commit 1a60e50.
 
-=======================================  ======  ======  =======  =======
-Figure                                   tt      ss_hot  ss_cold  ff_cold
-=======================================  ======  ======  =======  =======
-Delayed phase A after Aa (ns)            5.62    7.77    7.76     4.25
-Delayed phase B after Ba (ns)            5.68    7.75    7.77     4.27
-Comparator reset released before trk     0.93    1.23    1.53     0.68
-rises (ns, at least 0.5)
-Residue error at 3/4 full scale (mV)     0.45    0.59    0.32     0.55
-Residue error at 0.9 full scale (mV)     0.52    0.76    0.28     0.65
-=======================================  ======  ======  =======  =======
+============================================  ======  ======  =======  =======
+Figure                                        tt      ss_hot  ss_cold  ff_cold
+============================================  ======  ======  =======  =======
+Delayed phase A after Aa (ns)                 5.62    7.77    7.76     4.25
+Delayed phase B after Ba (ns)                 5.68    7.75    7.77     4.27
+Comparator reset to trk (ns, at least 0.5)    0.93    1.23    1.53     0.68
+Residue error at 3/4 full scale (mV)          0.45    0.59    0.32     0.55
+Residue error at 0.9 full scale (mV)          0.52    0.76    0.28     0.65
+============================================  ======  ======  =======  =======
 
 ``adc_correct`` captures odd stages and the back end on the rising clock
 edge and even stages on the falling edge, and its code is valid 5 rising
@@ -207,10 +208,9 @@ Hold, ff 1.65 V -40 C          0.116
 
 The power-by-block bench gives each block its own supply branch and
 averages each branch's current over clock cycles 4 to 12 of a converting
-sine. The following table gives its figures at tt
-from ``make power-blocks`` on the circuits of commit 1a60e50, with the
-extracted core. The 10 uA reference current into ``ibias`` is not in the
-table.
+sine. The following table gives its figures at tt from ``make power-
+blocks`` on the circuits of commit 1a60e50, with the extracted core. The 10
+uA reference current into ``ibias`` is not in the table.
 
 =============  ===============  ===============
 Block          8 MS/s (mW)      2 MS/s (mW)
@@ -231,8 +231,9 @@ Limit          26               7
 =============  ===============  ===============
 
 Each stage draws about 1.54 mA at 8 MS/s and 0.40 mA at 2 MS/s, so the
-quarter bias of narrow mode leaves 26 % of the fast-mode power. The bias block's own branch carries only its
-leakage, because its current comes from the ``ibias`` pin.
+quarter bias of narrow mode leaves 26 % of the fast-mode power. The bias
+block's own branch carries only its leakage, because its current comes from
+the ``ibias`` pin.
 
 8. Linearity
 ------------
@@ -240,15 +241,17 @@ leakage, because its current comes from the ``ibias`` pin.
 ``make linearity`` characterises the model at tt without mismatch, runs it
 on a ramp 2 % beyond both ends of full scale over 65536 conversions with
 its noise on, and takes DNL and INL from the code histogram. On the
-circuits of commit 1a60e50 it read a largest DNL of 0.78 LSB and a largest INL of 1.74 LSB,
-with no missing code. The figure below shows
-both against the code.
+circuits of commit 1a60e50 it read a largest DNL of 0.78 LSB and a largest
+INL of 1.74 LSB, with no missing code. The figure below shows both against
+the code.
 
 .. image:: linearity.png
    :width: 560
 
-The model's spectra near Nyquist at 8 and 2 MS/s, mismatch sample 1 at tt,
-are shown below (``make plots``).
+The model's spectra of a -1 dBFS sine in bin 2047 of 4096 at 8 and 2 MS/s,
+mismatch sample 1 at tt, are shown below. They read an SNDR of 56.9 dB and
+58.2 dB (``signoff sim`` run of the model bench on the circuits of commit
+1a60e50). Every plot of this datasheet is drawn by ``make plots``.
 
 .. image:: model_spectrum.png
    :width: 560
@@ -280,8 +283,9 @@ The two ss corners differ only in temperature, so at 85 C they give the
 same figures. The input noise is over its 200 uV limit at every corner,
 and the row stays open in section 11.
 
-The largest contributors to the opamp term at tt in fast mode are given
-in the figure below, each with its extracted geometry (width per finger
+The largest contributors to the opamp term at tt in fast mode, from a
+``signoff sim`` run of the noise bench on the same circuits, are given in
+the figure below, each with its extracted geometry (width per finger
 in um, length in um and finger count). The two folded-cascode sinks on
 cm_in give over half of the opamp term.
 
@@ -294,9 +298,12 @@ cm_in give over half of the opamp term.
 Stage one's core is drawn in Magic by layout/stage_core.tcl and measures
 314 um by 409 um. The MIM array is mirrored common-centroid within a ring of
 dummies, and the opamp's input pair is common-centroid with dummies.
-``signoff run signoff/stage_core.toml`` read @@LAYOUT_CHECKS@@ in the CI run
-of commit 1a60e50. The extraction merges parallel fingers and stands for
-every stage's core in the converter benches.
+``signoff run signoff/stage_core.toml`` checks its DRC and LVS and reads
+Cs/Cf and the reference packet per side from the extraction. The ratio
+bench read a worst ratio error of 0.0013 % against 0.02 % (``signoff sim
+signoff/stage_core.toml ratio`` on the circuits of commit 1a60e50). The
+extraction merges parallel fingers and stands for every stage's core in
+the converter benches.
 
 .. image:: stage_core.png
    :width: 560

@@ -403,7 +403,7 @@ and repaired with it.
        decode made each Newton iteration 38 % dearer.
      - serious
      - Each converter bench's minutes are half again its longest measured
-       run (91 minutes for the sine run).
+       run in CI (100 minutes for the sine run).
      - The README's minutes table from the CI run of commit 1a60e50,
        whose longest sine run took 66.5 minutes.
    * - R23
@@ -449,7 +449,8 @@ and repaired with it.
        characterises its model on a second core while the converter
        runs, so its run is no longer.
      - The README's minutes table. The CI run of commit 1a60e50 took
-       @@CIMIN@@ minutes in all.
+       97 minutes in all, over its 90 (design failures, item 29), and a
+       leaner stage_logic is still to come.
    * - R28
      - The SNDR lost at 1.4 V is a slew loss of the first stage.
      - serious

@@ -411,8 +411,8 @@ The sine benches read the voltage across stage one's Cs 1 ns after S3's
 gate crossed VDD/2. S3 is not yet open then, the driver still tracks, and
 the floating top plate carries about 180 fF besides Cs, so the reading
 followed about 13 % of the input's change since the crossing. The
-16-conversion run at tt read 1.57 LSB rms against this reading and
-0.70 LSB at the crossing. ``wave::held`` now reads the voltage across Cs
+16-conversion run at tt read 1.57 LSB rms against this reading on commit
+aaf9e13 and 0.70 LSB at the crossing on commit 1a60e50. ``wave::held`` now reads the voltage across Cs
 at the crossing itself, in the sine, narrow sine and residue benches, and
 a test with a synthetic plate and a moving input fails the old reading.
 Reading at the crossing moved the tt residue error from 0.27 to 0.44 mV.
@@ -421,19 +421,19 @@ Reading at the crossing moved the tt residue error from 0.27 to 0.44 mV.
 -----------------------------------------------------
 
 Stage one's comparator networks left reset 0.11 to 0.22 ns before trk
-rose, so the input's first movement reached a network still held by its
+rose on commit aaf9e13, so the input's first movement reached a network still held by its
 reset switches. trk now rises on a NOR of the amplify phase and a copy
 delayed by two inverters, the first at L = 1 um, and its falling edge is
-unchanged. The residue bench prints the margin: 0.93 ns at tt, 1.23 ns at
-ss_hot, 1.53 ns at ss_cold and 0.68 ns at ff_cold in fast mode, against
-at least 0.5 ns.
+unchanged. The residue bench prints the margin, which reads 0.93 ns at tt,
+1.23 ns at ss_hot, 1.53 ns at ss_cold and 0.68 ns at ff_cold in fast mode
+in the CI run of commit 1a60e50, against at least 0.5 ns.
 
 25. Model stage one without the memory it shows in the converter
 ----------------------------------------------------------------
 
 A stage-one transient whose input came from an ideal driver showed almost
 no memory of the previous conversion, while the converter's codes at
-ss_hot show about 2 LSB per full scale. The memory comes from the stage
+ss_hot on commit aaf9e13 showed about 2 LSB per full scale. The memory comes from the stage
 that drives an input, an opamp that resets onto gnd1 and steps by up to
 0.85 V per side. The model bench therefore fits the dynamics of stage
 two, driven by stage one, from the same transient, and gives them to
@@ -446,34 +446,34 @@ capacitor draw.
 The model's noise deck holds the amplify network's DC point through a
 large inductor. On a mismatch sample the offset railed its outputs, and
 .noise read a dead network. The noise and the static gain are read from
-the corner's nominal deck, which the mismatch draw does not move beyond
-the noise's own spread, and the mismatch reaches the model through the
-capacitors, packets and thresholds of each stage.
+the corner's nominal deck, and the mismatch reaches the model through the
+capacitors, packets, thresholds and stage transient of each draw.
 
 27. 12 MS/s settling of stage two
 ---------------------------------
 
-At a 12 MHz clock stage two does not settle: its gain error reads 6.6 %
-at ss_hot, and the model reads 32 to 39 dB at 12 MS/s at tt, ss_hot and
-ss_cold. The stretch row has no limit that gates CI and is printed as
+At a 12 MHz clock stage two does not settle. Its gain error reads 6.6 %
+at ss_hot, and the model reads 32.4 to 43.9 dB at 12 MS/s over the four
+corners in the CI run of commit 1a60e50. The stretch row has no limit that gates CI and is printed as
 run.
 
 28. Stage one held near ground in narrow mode under mismatch
 ------------------------------------------------------------
 
-The model bench at ff_cold read 29.8 and 26.0 dB in narrow mode on
-mismatch samples 1 and 2, against 57.4 to 58.1 dB on samples 3 to 5. Its
-stage-one transient showed both outputs near 0 V through every phase from
-the first operating point on, 0.007 V while resetting instead of gnd1,
-with gnd1 itself at 0.225 V and the CM control node cmc at 0.70 to 0.73 V,
-so the common-mode loop holds a second state with the outputs at ground.
-The converter shows it too: the narrow sine bench at ff_cold read 22.6 to
-24.0 LSB rms on the same two samples against 0.43 LSB without mismatch,
-with a stage-eight CM error of 54 to 792 mV (``signoff sim
-signoff/adc.toml narrow_sine --corner ff_cold --samples 2``). The narrow
-sine row runs without mismatch and does not see it. Fast mode and the
-other corners are clear on six samples. The cause in the CM loop is not
-found yet, and the loop is redesigned with the opamp's first stage.
+In the CI run of commit 1a60e50 the model bench at ff_cold read 29.8 and
+26.0 dB in narrow mode on mismatch samples 1 and 2, against 56.1 to 58.1
+dB on samples 3 to 6. Its stage-one transient showed both outputs near 0 V
+through every phase from the first operating point on, 0.007 V while
+resetting instead of gnd1, with gnd1 itself at 0.225 V and the CM control
+node cmc at 0.70 to 0.73 V, so the common-mode loop holds a second state
+with the outputs at ground. The converter shows it too: the narrow sine
+bench at ff_cold read 22.6 to 24.0 LSB rms on the same two samples against
+0.43 LSB without mismatch, with a stage-eight CM error of 54 to 792 mV
+(``signoff sim signoff/adc.toml narrow_sine --corner ff_cold --samples 2``
+on the circuits of commit 1a60e50). The narrow sine row runs without
+mismatch and does not see it. No other corner shows it in narrow mode on
+six samples, and fast mode shows it at no corner. The cause in the CM loop
+is not found yet, and the loop is redesigned with the opamp's first stage.
 
 29. CI run over its 90 minutes
 ------------------------------

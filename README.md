@@ -50,7 +50,7 @@ The extracted column comes from the CI run of `.ci/run` on a clean clone of
 commit 1a60e50. The schematic column comes from `signoff sim
 --schematic` runs of the residue, loop and noise benches on commit aec1720,
 before the decode change of doc/failures.rst, item 21, which moved the loop
-and noise figures (item 22); they were not run again on the schematic. The
+and noise figures (item 22). They were not run again on the schematic. The
 whole-converter benches and the model were not run on the schematic, so
 their schematic cells are empty. The four leaves carry no wire-load
 capacitors since the core was drawn, so the schematic figures are without
@@ -95,8 +95,8 @@ dynamic (doc/design_review.rst, R28), and the opamp is to be redesigned for
 it. The model agrees with the transistor codes within 0.58 to 0.81 LSB rms
 at every corner. On mismatch samples 1 and 2 at ff_cold the converter
 fails in narrow mode, because stage one's common-mode loop holds its
-outputs at ground (doc/failures.rst, item 28); the narrow sine row runs
-without mismatch and does not see it, and the model row does.
+outputs at ground (doc/failures.rst, item 28). The narrow sine row runs
+without mismatch and does not see it, but the model row does.
 
 ## 3. Ports
 
@@ -179,8 +179,9 @@ so they are close to CPU minutes on a loaded machine.
 | cmsweep | opamp and cmamp, DC sweep (make cmsweep only) | 0 | under 1 | | 5 |
 | power_blocks | whole converter by block, 12 cycles (make power-blocks only) | 0 | | | 15 |
 
-These times come from the CI run of commit 1a60e50, which took
-@@CIMIN@@ minutes in all. signoff runs eight simulations at a time, in the
+These times come from the CI run of commit 1a60e50, which took 97 minutes
+in all and failed on the planted model fault, which could catch nothing
+while model_sndr_fast is missed (doc/failures.rst, item 29). signoff runs eight simulations at a time, in the
 order of the rows, so the four sine runs start about ten minutes in and
 set the length of the run. The decode change added 46 transistors to each
 stage_logic, and each Newton iteration of the converter costs about 38 %
@@ -218,7 +219,7 @@ are quoted in this section with the commit they ran on.
 | `make power-blocks` | supply power of each block at tt in both speeds (benches/power_blocks.sp) |
 | `make logic` | logic bench, reset test and OpenROAD flow of adc_correct, one run each |
 | `make linearity` | model bench at tt, then a histogram of 65536 model conversions of a ramp for DNL and INL |
-| `make plots` | the datasheet's plots, from a run of `signoff run signoff/adc.toml` (RUN) and model runs at tt |
+| `make plots` | the datasheet's plots and its table of every row at every corner, from a run of `signoff run signoff/adc.toml` (RUN) and model runs at tt, drawn by gnuplot (Debian package gnuplot-nox) |
 
 ### 5.2 Mismatch
 
@@ -367,17 +368,22 @@ each design failure met is in doc/failures.rst.
 
 On a fresh machine of the project's kind (SKY130 under `$PDK_ROOT`, with
 ngspice, xschem, Icarus and signoff on the path), the first command below
-runs the converter on a 16-conversion sine at typical in a few minutes and
-prints its codes against the input held on stage one's Cs. The second runs
-the measurement and logic tests.
+runs the converter on a 16-conversion sine at typical and prints its codes
+against the input held on stage one's Cs. The second runs the measurement
+and logic tests. On a fresh clone of commit e018204 with an empty HOME,
+`make sim` ran for 19 minutes beside a CI run on the same 8 cores and exited
+0 after printing its 16 codes (0.70 LSB rms, model agreement 0.66 LSB). The
+same run took 11 minutes beside four other runs.
 
 ```
 apt-get update && apt-get install -y make tcl && make sim
 apt-get update && apt-get install -y make tcl && make test
 ```
 
-`.ci/run` installs what it uses, runs `make test` and then
-`signoff run signoff/adc.toml`.
+`make sim` also characterises the model at typical beside the transient
+and prints the model's agreement with the 16 codes. `.ci/run` installs what
+it uses, runs `make test` and then `signoff run` on every configuration in
+signoff/, and fails if any of them fails.
 
 ## 7. Sign-off
 
