@@ -28,9 +28,9 @@ xcore   vinp vinn rp rn fp fn outp outn hi_p hi_n lo_p lo_n cmc_amp cmc_op g1 sh
 +       smp_del ib vgnd1 vdd vss stage_core
 xhi     hi_p hi_n cmp_clk hi_q hi_qb hi_up_b hi_down_b vdd vss comparator
 xlo     lo_p lo_n cmp_clk lo_q lo_qb lo_up_b lo_down_b vdd vss comparator
-xlogic  smp_adv smp_del amp_adv amp_del hi_qb hi_up_b hi_down_b lo_qb lo_up_b lo_down_b
+xlogic  smp_adv smp_del amp_adv amp_del hi_qb hi_up_b lo_qb lo_up_b lo_down_b
 +       s3 s4 s5 own opposite refc_p ref34_p refc_n ref34_n threshold cmp_reset cmp_clk
-+       t_hi t_lo vdd vss hi_q lo_q stage_logic
++       t_hi t_lo vdd vss lo_q stage_logic
 * In an amplify phase the decode reads the set-reset latches behind the
 * comparators.  An operating point leaves a bare latch at its metastable
 * point, 0.73 V on both outputs, with both steering switches on, and
