@@ -209,24 +209,24 @@ Hold, ff 1.65 V -40 C          0.116
 The power-by-block bench gives each block its own supply branch and
 averages each branch's current over clock cycles 4 to 12 of a converting
 sine. The following table gives its figures at tt from ``make power-
-blocks`` on the circuits of commit 1a60e50, with the extracted core. The 10
+blocks`` on the circuits of commit cf489a3, with the extracted core. The 10
 uA reference current into ``ibias`` is not in the table.
 
 =============  ===============  ===============
 Block          8 MS/s (mW)      2 MS/s (mW)
 =============  ===============  ===============
-Stage 1        2.314            0.598
-Stage 2        2.318            0.598
-Stage 3        2.319            0.599
+Stage 1        2.313            0.597
+Stage 2        2.317            0.598
+Stage 3        2.318            0.598
 Stage 4        2.280            0.589
-Stage 5        2.293            0.592
-Stage 6        2.306            0.592
-Stage 7        2.306            0.596
-Stage 8        2.300            0.593
+Stage 5        2.292            0.592
+Stage 6        2.305            0.592
+Stage 7        2.305            0.595
+Stage 8        2.299            0.594
 Back end       0.010            0.003
 Clock          0.020            0.005
 Bias           below 0.001      below 0.001
-Total          18.481           4.779
+Total          18.473           4.778
 Limit          26               7
 =============  ===============  ===============
 

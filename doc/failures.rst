@@ -488,3 +488,20 @@ without it, so it is listed in signoff/pending until the opamp redesign
 meets the row. The decode change made each Newton iteration of the
 converter about 38 % dearer, and a leaner stage_logic is the next step to
 bring the run back within its time.
+
+The fix taken writes stage_logic's decode in fewer gates with the same
+function, 102 transistors against 130. Each steering line is one gate from
+the low comparator: own = amp_adv and (lo up, or lo up held while cmp_hold
+is set), and opposite likewise on lo down. One AOI21 pulls set_b low on
+D = -1 (opposite) or on D = +1 (own with the high comparator up, from one
+OAI21 that holds it the same way), and a NAND latch that smp_del clears
+takes the place of the NOR latch. The thresholds lie VDD/4 apart, so the
+low comparator down implies the high one down, and the high comparator's
+down output and the separate plus, minus and hold gates are not needed.
+The steering lines now follow a decision one gate after the comparator
+instead of three. On commit cf489a3 a 16-conversion sine run at tt took
+7 min 47 s against 9 min 42 s on commit 49fe413, both from ``signoff sim``
+with other runs beside them, and read 0.7018 against 0.7014 LSB rms and
+58.21 against 58.09 dB. The residue bench at the four corners read within
+0.04 mV of the earlier figures, with the comparator reset 0.68 to 1.54 ns
+ahead of trk.
