@@ -93,8 +93,10 @@ linearity: netlist layout
 
 # Datasheet plots, drawn by gnuplot from recorded runs, and the datasheet's
 # table of every row at every corner: RUN is a run of signoff/adc.toml, and
-# the model spectra come from mismatch sample 1 of a model bench run at
-# typical, which holds both speeds.
+# the model spectra come from mismatch sample 2 of a model bench run at
+# typical, which holds both speeds.  Sample 1 is a draw on which a stage
+# fails in narrow mode (doc/failures.rst, item 28): its missed rows do not
+# stop the plots, and a void run leaves no spectrum for gnuplot to read.
 RUN        ?= $(BUILD)/signoff/adc
 RUN_COMMIT ?= $(shell git -C $(RUN)/../../.. rev-parse --short HEAD)
 MODEL_RUN  := $(BUILD)/plots/model
@@ -106,8 +108,8 @@ plots: linearity layout-png
 	gnuplot -e "typical='$(RUN)/spec/sine/tt/codes.txt'; slow='$(RUN)/spec/sine/ss_hot/codes.txt'; output='doc/sine_codes.png'" doc/plot/sine_codes.gp
 	$(TCLSH) doc/plot/noise_data.tcl $(RUN)/spec/noise/tt_narrow_0_temp_85/noise_ranking.txt $(LAYOUT)/stage_core.spice 12 >$(BUILD)/plots/noise.dat
 	gnuplot -e "data='$(BUILD)/plots/noise.dat'; output='doc/noise.png'" doc/plot/noise.gp
-	signoff sim -j 1 $(CONFIG) model --corner tt --samples 2 --out $(MODEL_RUN)
-	gnuplot -e "fast='$(MODEL_RUN)/spec/model/tt_sample_1/spectrum_fast.txt'; narrow='$(MODEL_RUN)/spec/model/tt_sample_1/spectrum_narrow.txt'; output='doc/model_spectrum.png'" doc/plot/spectrum.gp
+	-signoff sim -j 1 $(CONFIG) model --corner tt --samples 2 --out $(MODEL_RUN)
+	gnuplot -e "fast='$(MODEL_RUN)/spec/model/tt_sample_2/spectrum_fast.txt'; narrow='$(MODEL_RUN)/spec/model/tt_sample_2/spectrum_narrow.txt'; output='doc/model_spectrum.png'" doc/plot/spectrum.gp
 	gnuplot -e "data='$(BUILD)/linearity/linearity.txt'; output='doc/linearity.png'" doc/plot/linearity.gp
 	$(TCLSH) doc/plot/characteristics.tcl $(RUN) $(RUN_COMMIT) doc/characteristics.rst
 

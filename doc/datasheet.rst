@@ -132,7 +132,7 @@ them.
 The sine bench converts 128 samples of a -1 dBFS sine at 61/128 of the
 sample rate with the whole converter on transistors, corrects them in the
 RTL of ``adc_correct``, and fits a sine of the known frequency to the codes.
-The following table gives its figures from the CI run of commit 1a60e50,
+The following table gives its figures from the CI run of commit 029cf39,
 on the extracted core. The code error is the rms difference between each
 code and the voltage held on stage one's Cs when S3 opens, and the model
 error is the rms difference from the model's codes for the same held
@@ -143,24 +143,22 @@ Corner     SNDR (dB)  Code error      Against the         Model error      Stage
                       (LSB rms)       applied sine        (LSB rms)        CM error (mV)
                                       (LSB rms)
 =========  =========  ==============  ==================  ===============  ==============
-tt         59.10      0.63            0.53                0.58             3.7
-ss_hot     53.73      1.34            1.25                0.81             5.1
-ss_cold    55.49      1.02            0.92                0.76             7.8
-ff_cold    59.87      0.52            0.41                0.59             5.2
+tt         59.07      0.62            0.52                0.58             3.2
+ss_hot     53.00      1.39            1.30                0.81             5.6
+ss_cold    56.03      0.99            0.85                0.77             6.8
+ff_cold    59.79      0.51            0.41                0.57             4.6
 Limit      56         2 (tt), 3       3                   1                100
 =========  =========  ==============  ==================  ===============  ==============
 
-SNDR is short of 56 dB at ss_hot and ss_cold, both at 1.4 V, and the row
-stays open in section 11.
+SNDR is short of 56 dB at ss_hot, at 1.4 V and 85 C, and the row stays
+open in section 11. ss_cold, also at 1.4 V, meets it by 0.03 dB.
 
 The loss at 1.4 V is dynamic: each amplify phase steps the opamp outputs
 from gnd1 to VDD/2 plus or minus VDD/4, and the first stage slews on its
 cascode branch. At ss_hot the codes carry a memory of the previous input
 and a third-order compression of the residue, which the model fits from a
 stage transient at the same clock. The figure below shows the code error
-against the held input at tt and ss_hot, from ``signoff sim`` runs of the
-sine bench on the circuits of commit 1a60e50, whose figures equal those of
-its CI run.
+against the held input at tt and ss_hot, from the same CI run.
 
 .. image:: sine_codes.png
    :width: 560
@@ -175,23 +173,23 @@ rises once the comparators have decided and the reference pair is
 steered. trk rises about 0.8 ns after the amplify phase of stage one, so
 that the comparator networks have left reset before the input moves. The
 following table gives the residue bench's figures in fast mode from the CI
-run of commit 1a60e50.
+run of commit 029cf39.
 
 ============================================  ======  ======  =======  =======
 Figure                                        tt      ss_hot  ss_cold  ff_cold
 ============================================  ======  ======  =======  =======
-Delayed phase A after Aa (ns)                 5.62    7.77    7.76     4.25
-Delayed phase B after Ba (ns)                 5.68    7.75    7.77     4.27
-Comparator reset to trk (ns, at least 0.5)    0.93    1.23    1.53     0.68
-Residue error at 3/4 full scale (mV)          0.45    0.59    0.32     0.55
-Residue error at 0.9 full scale (mV)          0.52    0.76    0.28     0.65
+Delayed phase A after Aa (ns)                 5.68    7.76    7.73     4.31
+Delayed phase B after Ba (ns)                 5.65    7.78    7.74     4.29
+Comparator reset to trk (ns, at least 0.5)    0.93    1.23    1.54     0.68
+Residue error at 3/4 full scale (mV)          0.45    0.60    0.33     0.55
+Residue error at 0.9 full scale (mV)          0.52    0.73    0.31     0.65
 ============================================  ======  ======  =======  =======
 
 ``adc_correct`` captures odd stages and the back end on the rising clock
 edge and even stages on the falling edge, and its code is valid 5 rising
 edges after the falling edge at which stage one sampled. Its OpenROAD run
 for sky130_fd_sc_hd at a 125 ns period with a 5 % derate gave the slacks
-in the following table (CI run of commit 1a60e50), with no routing
+in the following table (CI run of commit 029cf39), with no routing
 violation.
 
 =============================  ==========
@@ -241,17 +239,18 @@ the ``ibias`` pin.
 ``make linearity`` characterises the model at tt without mismatch, runs it
 on a ramp 2 % beyond both ends of full scale over 65536 conversions with
 its noise on, and takes DNL and INL from the code histogram. On the
-circuits of commit 1a60e50 it read a largest DNL of 0.78 LSB and a largest
-INL of 1.74 LSB, with no missing code. The figure below shows both against
+circuits of commit 029cf39 it read a largest DNL of 0.71 LSB and a largest
+INL of 1.78 LSB, with no missing code. The figure below shows both against
 the code.
 
 .. image:: linearity.png
    :width: 560
 
 The model's spectra of a -1 dBFS sine in bin 2047 of 4096 at 8 and 2 MS/s,
-mismatch sample 1 at tt, are shown below. They read an SNDR of 56.9 dB and
-58.2 dB (``signoff sim`` run of the model bench on the circuits of commit
-1a60e50). Every plot of this datasheet is drawn by ``make plots``.
+mismatch sample 2 at tt, are shown below. They read an SNDR of 57.4 dB and
+58.5 dB (``signoff sim`` run of the model bench on the circuits of commit
+029cf39). Sample 1 at tt is one of the draws on which a stage fails in
+narrow mode (section 11) and reads 49.5 and 17.6 dB. Every plot of this datasheet is drawn by ``make plots``.
 
 .. image:: model_spectrum.png
    :width: 560
@@ -264,7 +263,7 @@ estimate. The opamp term is the differential output noise of .noise in
 stage one's amplify network from 1 kHz to 10 GHz, referred to the input,
 and the S3 and S5 terms are kT/C of the sampling and reset capacitors at
 the corner's capacitor unit. The following table gives the terms at 85 C
-from the CI run of commit 1a60e50, on the extracted core.
+from the CI run of commit 029cf39, on the extracted core.
 
 =========  ======  =========  ==============  ==============  ==========
 Corner     Speed   Opamp      S3 kT/C (uV)    S5 kT/C (uV)    Input (uV)
@@ -284,7 +283,7 @@ same figures. The input noise is over its 200 uV limit at every corner,
 and the row stays open in section 11.
 
 The largest contributors to the opamp term at tt in fast mode, from a
-``signoff sim`` run of the noise bench on the same circuits, are given in
+same CI run, are given in
 the figure below, each with its extracted geometry (width per finger
 in um, length in um and finger count). The two folded-cascode sinks on
 cm_in give over half of the opamp term.
@@ -299,9 +298,10 @@ Stage one's core is drawn in Magic by layout/stage_core.tcl and measures
 314 um by 409 um. The MIM array is mirrored common-centroid within a ring of
 dummies, and the opamp's input pair is common-centroid with dummies.
 ``signoff run signoff/stage_core.toml`` checks its DRC and LVS and reads
-Cs/Cf and the reference packet per side from the extraction. The ratio
-bench read a worst ratio error of 0.0013 % against 0.02 % (``signoff sim
-signoff/stage_core.toml ratio`` on the circuits of commit 1a60e50). The
+Cs/Cf and the reference packet per side from the extraction. In the CI run
+of commit 029cf39 it passed DRC with no error and LVS with the netlists
+matched, and the ratio bench read a worst ratio error of 0.0013 % against
+0.02 %. The
 extraction merges parallel fingers and stands for every stage's core in
 the converter benches.
 
@@ -311,7 +311,7 @@ the converter benches.
 11. Figures not met
 -------------------
 
-The following figures are not met in the CI run of commit 1a60e50. Each
+The following figures are not met in the CI run of commit 029cf39. Each
 stays listed in signoff/pending with its figure.
 
 .. list-table::
@@ -325,16 +325,16 @@ stays listed in signoff/pending with its figure.
      - 272.5 uV at ff_cold, 2 MS/s
      - The opamp's folded-cascode sinks give over half of the opamp term, and the first stage is redesigned for it.
    * - Transistor SNDR (own row, 56 dB)
-     - 53.7 dB at ss_hot, 55.5 dB at ss_cold
+     - 53.0 dB at ss_hot
      - The first stage slews in each amplify phase at 1.4 V, which leaves a memory of the previous input and a compression of the residue.
    * - Model SNDR at 8 MS/s (56 dB)
-     - 51.6 dB at ss_hot, mismatch sample 6
-     - The model carries the same slew loss as the transistor codes.
+     - 49.4 dB at ss_hot, mismatch sample 1; no figure at ff_cold, sample 1
+     - The model carries the same slew loss as the transistor codes. The run at ff_cold sample 1 stops on its degenerate narrow-mode fit.
    * - Model SNDR at 2 MS/s (56 dB)
-     - 26.0 dB at ff_cold, mismatch sample 2
-     - Stage one's common-mode loop holds both outputs near ground in narrow mode on two of six mismatch draws, and the converter shows it too.
+     - 17.6 dB at tt, mismatch sample 1; no figure at ff_cold, sample 1
+     - On some mismatch draws a stage does not follow in narrow mode, the common-mode failure of design failures item 28, whose cause is not found.
    * - Model SNDR at 12 MS/s (stretch, 58 dB)
-     - 32.4 dB at ss_hot
+     - 32.0 dB at ss_hot
      - Stage two does not settle at a 12 MHz clock. The row is a stretch goal and gates nothing.
    * - Opamp phase margin at the crossings (55 deg)
      - 48.0 deg at x_ss_rc_low, 2 MS/s

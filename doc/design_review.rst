@@ -361,8 +361,8 @@ and repaired with it.
      - ``tests/test_sine.tcl``: a synthetic plate with a 13 % parasitic
        and a moving input reads the charge within 0.1 mV at the crossing,
        and the reading 1 ns later is 2 mV off and fails. ``sine`` rows in
-       CI. The CI run of commit 1a60e50 reads 0.63 LSB rms at tt, 1.34 at
-       ss_hot, 1.02 at ss_cold and 0.52 at ff_cold, against 1.63, 1.97,
+       CI. The CI run of commit 029cf39 reads 0.62 LSB rms at tt, 1.39 at
+       ss_hot, 0.99 at ss_cold and 0.51 at ff_cold, against 1.63, 1.97,
        1.79 and 1.64 LSB with the later reading on commit 1dbdc49.
    * - R18
      - The extracted comparator networks couple the threshold line
@@ -383,8 +383,8 @@ and repaired with it.
        later. Its falling edge is unchanged, because the driver's return
        to vgnd1 starts the charge transfer.
      - ``residue`` bench prints ``reset_margin_ns`` at every corner:
-       0.93 ns at tt, 1.23 ns at ss_hot, 1.53 ns at ss_cold and 0.68 ns
-       at ff_cold in the CI run of commit 1a60e50.
+       0.93 ns at tt, 1.23 ns at ss_hot, 1.54 ns at ss_cold and 0.68 ns
+       at ff_cold in the CI run of commit 029cf39.
    * - R20
      - The schematic writes total widths with nf, which ngspice bins
        differently from the drawn per-finger devices.
@@ -403,9 +403,11 @@ and repaired with it.
        decode made each Newton iteration 38 % dearer.
      - serious
      - Each converter bench's minutes are half again its longest measured
-       run in CI (100 minutes for the sine run).
-     - The README's minutes table from the CI run of commit 1a60e50,
-       whose longest sine run took 66.5 minutes.
+       run in CI (76 minutes for the sine run), and stage_logic holds its
+       decode in 102 transistors instead of 130.
+     - The README's minutes table from the CI run of commit 029cf39,
+       whose longest sine run took 50.4 minutes (66.5 minutes in the CI
+       run of commit 1a60e50).
    * - R23
      - A triode-MOS Miller resistor at about 0.75 V reads 375 kohm to
        1.1 Mohm at ss_cold, 1.4 V.
@@ -427,11 +429,11 @@ and repaired with it.
        ``residue`` bench reads the error at plus and minus 0.9 of full
        scale, and the sine bench prints the transistor SNDR.
      - ``residue`` bench, ``error_ninety_mv``; the project's row
-       ``sine_sndr`` at every corner. In the CI run of commit 1a60e50
+       ``sine_sndr`` at every corner. In the CI run of commit 029cf39
        the residue error at plus and minus 0.9 of full scale reads
-       0.76 mV at ss_hot, and ``sine_sndr`` 53.7 dB at ss_hot and 55.5 dB
-       at ss_cold, both listed in signoff/pending. The repair comes with
-       the opamp redesign.
+       0.73 mV at ss_hot, and ``sine_sndr`` 53.0 dB at ss_hot (56.0 dB at
+       ss_cold), listed in signoff/pending. The repair comes with the
+       opamp redesign.
    * - R26
      - A model that scales stage one's settling to the later stages misses
        a bias taper.
@@ -449,8 +451,10 @@ and repaired with it.
        characterises its model on a second core while the converter
        runs, so its run is no longer.
      - The README's minutes table. The CI run of commit 1a60e50 took
-       97 minutes in all, over its 90 (design failures, item 29), and a
-       leaner stage_logic is still to come.
+       97 minutes in all, over its 90 (design failures, item 29). With
+       stage_logic in 102 transistors instead of 130, the CI run of
+       commit 029cf39 took 74 minutes, its longest sine run 50.4 of its
+       76.
    * - R28
      - The SNDR lost at 1.4 V is a slew loss of the first stage.
      - serious
@@ -458,7 +462,7 @@ and repaired with it.
        compression from a stage transient at the mode's own clock, so it
        carries the loss.
      - ``sine`` bench ``sndr_db`` and ``model`` bench at every corner.
-       The CI run of commit 1a60e50 reads 53.7 dB at ss_hot and
-       55.5 dB at ss_cold from the transistors, and the model 51.6 to
-       52.9 dB at ss_hot and 54.3 to 56.1 dB at ss_cold over six samples.
+       The CI run of commit 029cf39 reads 53.0 dB at ss_hot and
+       56.0 dB at ss_cold from the transistors, and the model 49.4 to
+       53.2 dB at ss_hot and 53.4 to 56.0 dB at ss_cold over six samples.
        The model agrees with the transistor codes within 0.81 LSB rms.

@@ -47,7 +47,7 @@ over the four corners, in both speeds and over the mismatch samples where a
 row asks for them.
 
 The extracted column comes from the CI run of `.ci/run` on a clean clone of
-commit 1a60e50. The schematic column comes from `signoff sim
+commit 029cf39. The schematic column comes from `signoff sim
 --schematic` runs of the residue, loop and noise benches on commit aec1720,
 before the decode change of doc/failures.rst, item 21, which moved the loop
 and noise figures (item 22). They were not run again on the schematic. The
@@ -59,7 +59,7 @@ the logic and flow rows have no corner.
 
 | Row | Limit | Schematic | Extracted core | Status |
 |---|---|---|---|---|
-| Stage-one residue error at 3/4 full scale | at most 1 mV | 0.21 mV, ff_cold | 0.59 mV, ss_hot | met |
+| Stage-one residue error at 3/4 full scale | at most 1 mV | 0.21 mV, ff_cold | 0.60 mV, ss_hot | met |
 | Input-referred noise, .noise and kT/C estimate, 85 C | at most 200 uV | 253 uV, ff_cold fast | 272 uV, ff_cold narrow | missed, pending |
 | Opamp phase margin, worst of four networks | at least 55 deg | 57.6 deg, ss_cold fast | 59.4 deg, tt narrow | met |
 | Opamp DC loop gain, amplify networks | at least 60 dB | 65.6 dB, ff_cold narrow | 60.8 dB, ff_cold narrow | met |
@@ -67,18 +67,18 @@ the logic and flow rows have no corner.
 | gnd1 buffer loop phase margin | at least 50 deg | 52.6 deg, ss_cold narrow | 53.4 deg, ss_cold narrow | met |
 | Loop bench DC point against the transient (own row) | at most 20 mV | 16.4 mV, ss_cold fast | 13.0 mV, ss_cold fast | met |
 | Start-up, cycles to every stage CM within 100 mV | at most 8 | | 2, ss_cold fast | met |
-| Sine error at typical, 128 conversions | at most 2 LSB rms | | 0.63 LSB, tt | met |
-| Sine error at every corner | at most 3 LSB rms | | 1.34 LSB, ss_hot | met |
-| Codes against the applied sine, one delay fitted (own row) | at most 3 LSB rms | | 1.25 LSB, ss_hot | met |
-| Transistor SNDR of the 128 codes, sine fit (own row) | at least 56 dB | | 53.7 dB, ss_hot | missed, pending |
-| Stage-eight output CM from VDD/2 | at most 100 mV | | 7.8 mV, ss_cold | met |
+| Sine error at typical, 128 conversions | at most 2 LSB rms | | 0.62 LSB, tt | met |
+| Sine error at every corner | at most 3 LSB rms | | 1.39 LSB, ss_hot | met |
+| Codes against the applied sine, one delay fitted (own row) | at most 3 LSB rms | | 1.30 LSB, ss_hot | met |
+| Transistor SNDR of the 128 codes, sine fit (own row) | at least 56 dB | | 53.0 dB, ss_hot | missed, pending |
+| Stage-eight output CM from VDD/2 | at most 100 mV | | 6.8 mV, ss_cold | met |
 | Narrow-mode conversion, 8 codes at 2 MS/s (own row) | at most 3 LSB rms | | 0.43 LSB, ff_cold | met |
 | Power at 8 MS/s | at most 26 mW | | 18.5 mW, tt | met |
 | Power at 2 MS/s | at most 7 mW | | 4.78 mW, tt | met |
 | Model codes against transistor codes, rms | at most 1 LSB | | 0.81 LSB, ss_hot | met |
-| Model SNDR at 8 MS/s, six mismatch samples | at least 56 dB | | 51.6 dB, ss_hot sample 6 | missed, pending |
-| Model SNDR at 2 MS/s, six mismatch samples | at least 56 dB | | 26.0 dB, ff_cold sample 2 | missed, pending |
-| Model SNDR at 12 MS/s (stretch) | at least 58 dB | | 32.4 dB, ss_hot | missed, gates nothing |
+| Model SNDR at 8 MS/s, six mismatch samples | at least 56 dB | | 49.4 dB, ss_hot sample 1; none at ff_cold sample 1 | missed, pending |
+| Model SNDR at 2 MS/s, six mismatch samples | at least 56 dB | | 17.6 dB, tt sample 1; none at ff_cold sample 1 | missed, pending |
+| Model SNDR at 12 MS/s (stretch) | at least 58 dB | | 32.0 dB, ss_hot | missed, gates nothing |
 | Logic bench failures, conversions checked | 0, at least 4096 | | 0 of 8704 | met |
 | Reset test, unknown output bits | 0 | | 0 | met |
 | Flow routing violations, worst slack | 0, at least 0 ns | | 0, 0.116 ns (fast hold) | met |
@@ -86,17 +86,22 @@ the logic and flow rows have no corner.
 
 The sine rows read the voltage held on stage one's Cs at the crossing of
 S3's gate, when S3 opens (doc/failures.rst, item 23). With it the code
-error reads 0.63 LSB rms at tt, 1.34 at ss_hot, 1.02 at ss_cold and 0.52
+error reads 0.62 LSB rms at tt, 1.39 at ss_hot, 0.99 at ss_cold and 0.51
 at ff_cold, against 1.63, 1.97, 1.79 and 1.64 LSB with the reading 1 ns
 later on commit 1dbdc49. The transistor SNDR of the 128 codes is 59.1 dB at
-tt and 59.9 dB at ff_cold, but 53.7 dB at ss_hot and 55.5 dB at ss_cold,
+tt, 56.0 dB at ss_cold and 59.8 dB at ff_cold, but 53.0 dB at ss_hot,
 short of the 56 dB that the model is held to. The loss at 1.4 V is
 dynamic (doc/design_review.rst, R28), and the opamp is to be redesigned for
-it. The model agrees with the transistor codes within 0.58 to 0.81 LSB rms
-at every corner. On mismatch samples 1 and 2 at ff_cold the converter
-fails in narrow mode, because stage one's common-mode loop holds its
-outputs at ground (doc/failures.rst, item 28). The narrow sine row runs
-without mismatch and does not see it, but the model row does.
+it. The model agrees with the transistor codes within 0.57 to 0.81 LSB rms
+at every corner. On some mismatch draws the stages fail in narrow mode
+(doc/failures.rst, item 28): in this run stage two's narrow-mode transient
+did not follow at tt sample 1 (17.6 dB), carried a large memory and
+compression at ss_hot sample 1 (38.8 dB), and gave a degenerate fit at
+ff_cold sample 1, whose run therefore printed no figure. The lean
+stage_logic changed the number of devices in every stage, and with it the
+sequence of mismatch draws, so every sample is a new draw and the failing
+samples moved from ff_cold samples 1 and 2. The narrow sine row runs without mismatch and does
+not see the failure, but the model row does.
 
 ## 3. Ports
 
@@ -167,26 +172,30 @@ so they are close to CPU minutes on a loaded machine.
 
 | Bench | Circuit | Runs | Minutes at tt | Longest, corner | Limit |
 |---|---|---|---|---|---|
-| residue | stage one and two, clock generator, bias, driver, 13 cycles | 4 | 0.7 | 0.7, tt | 20 |
-| loop | four opened stage networks with their loads, .op and five .ac | 8 | 5.4 fast, 5.3 narrow | 7.3, ss_cold fast | 30 |
+| residue | stage one and two, clock generator, bias, driver, 13 cycles | 4 | 0.5 | 0.5, ff_cold | 20 |
+| loop | four opened stage networks with their loads, .op and five .ac | 8 | 3.3 fast, 3.1 narrow | 4.2, ss_cold fast | 30 |
 | noise | stage one in amplification, .op, .ac and .noise | 8 | 0.1 | 0.1 | 10 |
-| startup | whole converter, supply ramp and held-output start | 8 | 5.2 fast, 4.9 narrow | 7.2, ff_cold fast | 11 |
-| power | whole converter, 12 cycles | 2 | 9.0 fast, 9.6 narrow | tt only | 15 |
-| sine | whole converter, 138 cycles, adc_correct in Icarus, model characterised beside it | 4 | 61.9 | 66.5, ss_cold | 100 |
-| narrow_sine | whole converter at 2 MS/s, 18 cycles, then adc_correct | 4 | 13.1 | 13.9, ss_hot | 21 |
-| model | block characterisation, then 4096 model conversions in Icarus | 28 | 1.9 to 2.4 | 2.4, tt sample 1 | 5 |
+| startup | whole converter, supply ramp and held-output start | 8 | 4.9 fast, 4.3 narrow | 4.9, tt fast | 8 |
+| power | whole converter, 12 cycles | 2 | 4.7 fast, 5.0 narrow | tt only | 8 |
+| sine | whole converter, 138 cycles, adc_correct in Icarus, model characterised beside it | 4 | 44.3 | 50.4, ss_cold | 76 |
+| narrow_sine | whole converter at 2 MS/s, 18 cycles, then adc_correct | 4 | 11.7 | 11.9, ff_cold | 18 |
+| model | block characterisation, then 4096 model conversions in Icarus | 28 | 1.1 to 1.6 | 1.8, ss_cold sample 3 | 5 |
 | logic, reset, flow | adc_correct in Icarus and through OpenROAD | 3 | under 0.1, under 0.1, 1.2 | | 2, 1, 5 |
 | cmsweep | opamp and cmamp, DC sweep (make cmsweep only) | 0 | under 1 | | 5 |
 | power_blocks | whole converter by block, 12 cycles (make power-blocks only) | 0 | | | 15 |
 
-These times come from the CI run of commit 1a60e50, which took 97 minutes
-in all and failed on the planted model fault, which could catch nothing
-while model_sndr_fast is missed (doc/failures.rst, item 29). signoff runs eight simulations at a time, in the
-order of the rows, so the four sine runs start about ten minutes in and
-set the length of the run. The decode change added 46 transistors to each
-stage_logic, and each Newton iteration of the converter costs about 38 %
-more since, so the sine runs take about half again as long as before. The
-30-minute aim of the specification is not met. The converter runs simulate
+These times come from the CI run of commit 029cf39, which took 74 minutes
+in all and passed: SIGNOFF OPEN for signoff/adc.toml, with every failure on
+the pending list, and SIGNOFF PASS for signoff/stage_core.toml. signoff runs
+eight simulations at a time; the four sine runs started about eight
+minutes in and set the length of the run, and the planted faults then took
+15 minutes. The decode change of doc/failures.rst, item 21, had added 46
+transistors to each stage_logic and made each Newton iteration of the
+converter about 38 % dearer, and the CI run of commit 1a60e50 took 97
+minutes. stage_logic now holds the same function in 102 transistors
+against 130 (doc/failures.rst, item 29), and the sine runs took 44 to 50
+minutes against 60 to 66.5. The 30-minute aim of the specification is not
+met. The converter runs simulate
 the extraction with each group of parallel fingers merged into one device,
 which cut their time by about a third (doc/failures.rst, item 17).
 
@@ -370,10 +379,10 @@ On a fresh machine of the project's kind (SKY130 under `$PDK_ROOT`, with
 ngspice, xschem, Icarus and signoff on the path), the first command below
 runs the converter on a 16-conversion sine at typical and prints its codes
 against the input held on stage one's Cs. The second runs the measurement
-and logic tests. On a fresh clone of commit e018204 with an empty HOME,
-`make sim` ran for 19 minutes beside a CI run on the same 8 cores and exited
-0 after printing its 16 codes (0.70 LSB rms, model agreement 0.66 LSB). The
-same run took 11 minutes beside four other runs.
+and logic tests. On a fresh clone of commit 029cf39 with an empty HOME,
+`make sim` ran for 7.5 minutes, netlists and layout included, beside two to four
+other simulations on the same 8 cores, and exited 0 after printing its 16
+codes (0.70 LSB rms, model agreement 0.66 LSB).
 
 ```
 apt-get update && apt-get install -y make tcl && make sim
