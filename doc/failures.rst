@@ -475,6 +475,26 @@ mismatch and does not see it. No other corner shows it in narrow mode on
 six samples, and fast mode shows it at no corner. The cause in the CM loop
 is not found yet, and the loop is redesigned with the opamp's first stage.
 
+With stage_logic in 102 transistors (commit 029cf39) the failure moved to
+other samples. In its CI run the model bench read 17.6 dB in narrow mode at
+tt sample 1, where stage two's narrow-mode transient did not follow (gain
+error -99.7 %), 38.8 dB at ss_hot sample 1, with a stage-two memory of
+5.2 LSB and a compression of 22 LSB, and stopped on a degenerate fit at
+ff_cold sample 1, while ff_cold sample 2 read 58.4 dB. The narrow sine
+bench at tt on two samples (``signoff sim signoff/adc.toml narrow_sine
+--corner tt --samples 2``) read 34.7 LSB rms on sample 1, with the codes
+held at 127 and 895 for the largest inputs, and 8.2 LSB on sample 2, a
+constant offset of 7.7 to 8.8 LSB on every code. The same run on commit
+49fe413, before the lean logic, read 5.5 and 8.0 LSB, each a constant
+offset, with the codes of sample 2 within 2 of today's. Stage one's core
+and comparators come ahead of its logic in the netlist and keep their
+draws, and the later stages draw anew, so the failing draw is a later
+stage's, as the model's stage-two figures show; whether the lean logic
+itself makes the failure likelier was not run. The offset of 5.5 to
+8.2 LSB under mismatch in narrow mode, against 0.39 LSB without, is a
+finding of its own: no row judges the converter's offset, and the narrow
+sine row runs without mismatch.
+
 29. CI run over its 90 minutes
 ------------------------------
 

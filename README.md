@@ -98,9 +98,11 @@ at every corner. On some mismatch draws the stages fail in narrow mode
 did not follow at tt sample 1 (17.6 dB), carried a large memory and
 compression at ss_hot sample 1 (38.8 dB), and gave a degenerate fit at
 ff_cold sample 1, whose run therefore printed no figure. The lean
-stage_logic changed the number of devices in every stage, and with it the
-sequence of mismatch draws, so every sample is a new draw and the failing
-samples moved from ff_cold samples 1 and 2. The narrow sine row runs without mismatch and does
+stage_logic changed the number of devices in every stage, so the later
+stages draw their mismatch anew, and the failing samples moved from
+ff_cold samples 1 and 2. Under mismatch the narrow-mode codes also carry
+an offset of 5.5 to 8.2 LSB at tt, which no row judges (doc/failures.rst,
+item 28). The narrow sine row runs without mismatch and does
 not see the failure, but the model row does.
 
 ## 3. Ports
