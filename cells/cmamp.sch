@@ -212,85 +212,85 @@ C {sky130_fd_pr/res_high_po.sym} 440 2100 0 0 {name=R30 W=0.35 L=10 model=res_hi
 C {lab_pin.sym} 440 2070 0 0 {name=l122 lab=vs}
 C {lab_pin.sym} 440 2130 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 420 2100 0 0 {name=l124 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 860 2100 0 0 {name=M5 W=40 L=0.5 nf=5 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 860 2100 0 0 {name=M5 W=8 L=0.5 nf=1 mult=5 model=pfet_01v8 spiceprefix=X
+ad=1.392 pd=9.948
+as=1.392 ps=9.948
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 880 2070 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 880 2130 0 1 {name=l126 lab=tail}
 C {lab_pin.sym} 840 2100 0 0 {name=l127 lab=vbp}
 C {lab_pin.sym} 880 2100 0 1 {name=l128 lab=vdd}
 T {5 units, 100 uA fast} 940 2170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 2100 0 0 {name=M6 W=20 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 1280 2100 0 0 {name=M6 W=10 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
+ad=1.45 pd=10.29
+as=2.9 ps=20.58
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1300 2070 0 1 {name=l129 lab=tail}
 C {lab_pin.sym} 1300 2130 0 1 {name=l130 lab=cmc}
 C {lab_pin.sym} 1260 2100 0 0 {name=l131 lab=sense}
 C {lab_pin.sym} 1300 2100 0 1 {name=l132 lab=vdd}
 T {L 0.15 keeps the tail out of triode} 1360 2170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 2100 0 0 {name=M7 W=20 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 1700 2100 0 0 {name=M7 W=10 L=0.15 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
+ad=1.45 pd=10.29
+as=2.9 ps=20.58
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1720 2070 0 1 {name=l133 lab=tail}
 C {lab_pin.sym} 1720 2130 0 1 {name=l134 lab=dref}
 C {lab_pin.sym} 1680 2100 0 0 {name=l135 lab=ref}
 C {lab_pin.sym} 1720 2100 0 1 {name=l136 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -400 2400 0 0 {name=M8 W=18 L=0.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} -400 2400 0 0 {name=M8 W=6 L=0.5 nf=1 mult=3 model=nfet_01v8 spiceprefix=X
+ad=1.16 pd=8.387
+as=1.16 ps=8.387
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -380 2370 0 1 {name=l137 lab=cmc}
 C {lab_pin.sym} -380 2430 0 1 {name=l138 lab=ya}
 C {lab_pin.sym} -420 2400 0 0 {name=l139 lab=vcn}
 C {lab_pin.sym} -380 2400 0 1 {name=l140 lab=vss}
 T {opamp cascode finger density} -320 2470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 20 2400 0 0 {name=M9 W=10.86 L=0.35 nf=3 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 20 2400 0 0 {name=M9 W=3.62 L=0.35 nf=1 mult=3 model=nfet_01v8 spiceprefix=X
+ad=0.6999 pd=5.213
+as=0.6999 ps=5.213
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 40 2370 0 1 {name=l141 lab=ya}
 C {lab_pin.sym} 40 2430 0 1 {name=l142 lab=vss}
 C {lab_pin.sym} 0 2400 0 0 {name=l143 lab=cmc}
 C {lab_pin.sym} 40 2400 0 1 {name=l144 lab=vss}
 T {three sink fingers, 2 % wide to center the CM over corners. The third lifts the cmc pole for the narrow-mode CM loop.} 100 2470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 2400 0 0 {name=M10 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 440 2400 0 0 {name=M10 W=6 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+ad=0.87 pd=6.29
+as=1.74 ps=12.58
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 460 2370 0 1 {name=l145 lab=dref}
 C {lab_pin.sym} 460 2430 0 1 {name=l146 lab=yb}
 C {lab_pin.sym} 420 2400 0 0 {name=l147 lab=vcn}
 C {lab_pin.sym} 460 2400 0 1 {name=l148 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 860 2400 0 0 {name=M11 W=7.1 L=0.35 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 860 2400 0 0 {name=M11 W=3.55 L=0.35 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+ad=0.5147 pd=3.84
+as=1.029 ps=7.68
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 880 2370 0 1 {name=l149 lab=yb}
 C {lab_pin.sym} 880 2430 0 1 {name=l150 lab=vss}
 C {lab_pin.sym} 840 2400 0 0 {name=l151 lab=dref}
 C {lab_pin.sym} 880 2400 0 1 {name=l152 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 2400 0 0 {name=M14 W=12 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 1280 2400 0 0 {name=M14 W=6 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+ad=0.87 pd=6.29
+as=1.74 ps=12.58
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1300 2370 0 1 {name=l153 lab=cmc}
 C {lab_pin.sym} 1300 2430 0 1 {name=l154 lab=yc}
 C {lab_pin.sym} 1260 2400 0 0 {name=l155 lab=vcn}
 C {lab_pin.sym} 1300 2400 0 1 {name=l156 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 2400 0 0 {name=M15 W=7.1 L=0.35 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 1700 2400 0 0 {name=M15 W=3.55 L=0.35 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+ad=0.5147 pd=3.84
+as=1.029 ps=7.68
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1720 2370 0 1 {name=l157 lab=yc}
 C {lab_pin.sym} 1720 2430 0 1 {name=l158 lab=vss}
 C {lab_pin.sym} 1680 2400 0 0 {name=l159 lab=dref}
 C {lab_pin.sym} 1720 2400 0 1 {name=l160 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -400 2700 0 0 {name=M16 W=30 L=0.5 nf=3 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} -400 2700 0 0 {name=M16 W=10 L=0.5 nf=1 mult=3 model=pfet_01v8 spiceprefix=X
+ad=1.933 pd=13.72
+as=1.933 ps=13.72
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -380 2670 0 1 {name=l161 lab=vdd}
 C {lab_pin.sym} -380 2730 0 1 {name=l162 lab=cmc}

@@ -36,27 +36,27 @@ T {matches the M4 current density} 100 70 0 0 0.2 0.2 {}
 T {Follower and shunt} -400 190 0 0 0.4 0.4 {}
 L 4 -400 212 2000 212 {}
 T {M5 sinks S3 charge without a limit. Sourcing is limited to the M3 current.} 300 192 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 300 0 0 {name=M3 W=96 L=0.5 nf=12 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} -400 300 0 0 {name=M3 W=8 L=0.5 nf=1 mult=12 model=pfet_01v8 spiceprefix=X
+ad=1.16 pd=8.29
+as=1.353 ps=9.672
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -380 270 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} -380 330 0 1 {name=l10 lab=x}
 C {lab_pin.sym} -420 300 0 0 {name=l11 lab=vbp}
 C {lab_pin.sym} -380 300 0 1 {name=l12 lab=vdd}
 T {12 units, sourcing limit} -320 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 20 300 0 0 {name=M4 W=192 L=0.5 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 20 300 0 0 {name=M4 W=12 L=0.5 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
+ad=1.74 pd=12.29
+as=1.957 ps=13.83
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 40 270 0 1 {name=l13 lab=x}
 C {lab_pin.sym} 40 330 0 1 {name=l14 lab=g1}
 C {lab_pin.sym} 0 300 0 0 {name=l15 lab=vg}
 C {lab_pin.sym} 40 300 0 1 {name=l16 lab=vss}
 T {follower, weak inversion} 100 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 300 0 0 {name=M5 W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 440 300 0 0 {name=M5 W=5 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+ad=0.725 pd=5.29
+as=1.45 ps=10.58
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 460 270 0 1 {name=l17 lab=shunt}
 C {lab_pin.sym} 460 330 0 1 {name=l18 lab=vss}

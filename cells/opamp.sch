@@ -62,27 +62,27 @@ C {lab_pin.sym} 1680 0 0 0 {name=l20 lab=vss}
 T {adds sink headroom} 1780 70 0 0 0.2 0.2 {}
 T {Input pair and tail} -400 190 0 0 0.4 0.4 {}
 L 4 -400 212 2000 212 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 300 0 0 {name=M4 W=200 L=0.5 nf=25 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} -400 300 0 0 {name=M4 W=8 L=0.5 nf=1 mult=25 model=pfet_01v8 spiceprefix=X
+ad=1.206 pd=8.622
+as=1.206 ps=8.622
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -380 270 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} -380 330 0 1 {name=l22 lab=tail}
 C {lab_pin.sym} -420 300 0 0 {name=l23 lab=vbp}
 C {lab_pin.sym} -380 300 0 1 {name=l24 lab=vdd}
 T {25 units, 500 uA fast} -320 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 20 300 0 0 {name=M5 W=128 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 20 300 0 0 {name=M5 W=16 L=0.15 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
+ad=2.32 pd=16.29
+as=2.9 ps=20.36
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 40 270 0 1 {name=l25 lab=tail}
 C {lab_pin.sym} 40 330 0 1 {name=l26 lab=fa}
 C {lab_pin.sym} 0 300 0 0 {name=l27 lab=inp}
 C {lab_pin.sym} 40 300 0 1 {name=l28 lab=vdd}
 T {weak inversion, gates near 0.1 V} 100 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 300 0 0 {name=M6 W=128 L=0.15 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 440 300 0 0 {name=M6 W=16 L=0.15 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
+ad=2.32 pd=16.29
+as=2.9 ps=20.36
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 460 270 0 1 {name=l29 lab=tail}
 C {lab_pin.sym} 460 330 0 1 {name=l30 lab=fb}
@@ -91,69 +91,69 @@ C {lab_pin.sym} 460 300 0 1 {name=l32 lab=vdd}
 T {Folded cascode} -400 490 0 0 0.4 0.4 {}
 L 4 -400 512 2000 512 {}
 T {The PMOS cascode gates sit on vss. Their sources settle near 1 V, so the top sources stay saturated at 1.4 V.} 300 492 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 600 0 0 {name=M7 W=49.7 L=0.35 nf=14 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} -400 600 0 0 {name=M7 W=3.55 L=0.35 nf=1 mult=14 model=nfet_01v8 spiceprefix=X
+ad=0.5147 pd=3.84
+as=0.5883 ps=4.389
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -380 570 0 1 {name=l33 lab=fa}
 C {lab_pin.sym} -380 630 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} -420 600 0 0 {name=l35 lab=cmc}
 C {lab_pin.sym} -380 600 0 1 {name=l36 lab=vss}
 T {14 fingers, matched to the cmamp diode} -320 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 20 600 0 0 {name=M8 W=49.7 L=0.35 nf=14 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 20 600 0 0 {name=M8 W=3.55 L=0.35 nf=1 mult=14 model=nfet_01v8 spiceprefix=X
+ad=0.5147 pd=3.84
+as=0.5883 ps=4.389
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 40 570 0 1 {name=l37 lab=fb}
 C {lab_pin.sym} 40 630 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 0 600 0 0 {name=l39 lab=cmc}
 C {lab_pin.sym} 40 600 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 440 600 0 0 {name=M9 W=24 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 440 600 0 0 {name=M9 W=6 L=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+ad=0.87 pd=6.29
+as=1.305 ps=9.435
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 460 570 0 1 {name=l41 lab=oa}
 C {lab_pin.sym} 460 630 0 1 {name=l42 lab=fa}
 C {lab_pin.sym} 420 600 0 0 {name=l43 lab=vcn}
 C {lab_pin.sym} 460 600 0 1 {name=l44 lab=vss}
 T {25 uA per finger} 520 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 860 600 0 0 {name=M10 W=24 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 860 600 0 0 {name=M10 W=6 L=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+ad=0.87 pd=6.29
+as=1.305 ps=9.435
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 880 570 0 1 {name=l45 lab=ob}
 C {lab_pin.sym} 880 630 0 1 {name=l46 lab=fb}
 C {lab_pin.sym} 840 600 0 0 {name=l47 lab=vcn}
 C {lab_pin.sym} 880 600 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 600 0 0 {name=M11 W=40 L=0.5 nf=5 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 1280 600 0 0 {name=M11 W=8 L=0.5 nf=1 mult=5 model=pfet_01v8 spiceprefix=X
+ad=1.392 pd=9.948
+as=1.392 ps=9.948
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1300 570 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1300 630 0 1 {name=l50 lab=ta}
 C {lab_pin.sym} 1260 600 0 0 {name=l51 lab=vbp}
 C {lab_pin.sym} 1300 600 0 1 {name=l52 lab=vdd}
 T {5 units} 1360 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 600 0 0 {name=M12 W=40 L=0.5 nf=5 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 1700 600 0 0 {name=M12 W=8 L=0.5 nf=1 mult=5 model=pfet_01v8 spiceprefix=X
+ad=1.392 pd=9.948
+as=1.392 ps=9.948
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1720 570 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 1720 630 0 1 {name=l54 lab=tb}
 C {lab_pin.sym} 1680 600 0 0 {name=l55 lab=vbp}
 C {lab_pin.sym} 1720 600 0 1 {name=l56 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -400 900 0 0 {name=M13 W=40 L=0.3 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} -400 900 0 0 {name=M13 W=10 L=0.3 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
+ad=1.45 pd=10.29
+as=2.175 ps=15.43
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -380 870 0 1 {name=l57 lab=ta}
 C {lab_pin.sym} -380 930 0 1 {name=l58 lab=oa}
 C {lab_pin.sym} -420 900 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} -380 900 0 1 {name=l60 lab=vdd}
 T {gate on vss} -320 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 20 900 0 0 {name=M14 W=40 L=0.3 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 20 900 0 0 {name=M14 W=10 L=0.3 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
+ad=1.45 pd=10.29
+as=2.175 ps=15.43
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 40 870 0 1 {name=l61 lab=tb}
 C {lab_pin.sym} 40 930 0 1 {name=l62 lab=ob}
@@ -161,35 +161,35 @@ C {lab_pin.sym} 0 900 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 40 900 0 1 {name=l64 lab=vdd}
 T {Output stage and compensation} -400 1090 0 0 0.4 0.4 {}
 L 4 -400 1112 2000 1112 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 1200 0 0 {name=M15 W=48 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} -400 1200 0 0 {name=M15 W=6 L=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
+ad=0.87 pd=6.29
+as=1.087 ps=7.862
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -380 1170 0 1 {name=l65 lab=outp}
 C {lab_pin.sym} -380 1230 0 1 {name=l66 lab=vss}
 C {lab_pin.sym} -420 1200 0 0 {name=l67 lab=oa}
 C {lab_pin.sym} -380 1200 0 1 {name=l68 lab=vss}
 T {moderate inversion for gm2} -320 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 20 1200 0 0 {name=M16 W=48 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 20 1200 0 0 {name=M16 W=6 L=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
+ad=0.87 pd=6.29
+as=1.087 ps=7.862
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 40 1170 0 1 {name=l69 lab=outn}
 C {lab_pin.sym} 40 1230 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 0 1200 0 0 {name=l71 lab=ob}
 C {lab_pin.sym} 40 1200 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 440 1200 0 0 {name=M17 W=88 L=0.5 nf=11 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 440 1200 0 0 {name=M17 W=8 L=0.5 nf=1 mult=11 model=pfet_01v8 spiceprefix=X
+ad=1.265 pd=9.044
+as=1.265 ps=9.044
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 460 1170 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 460 1230 0 1 {name=l74 lab=outp}
 C {lab_pin.sym} 420 1200 0 0 {name=l75 lab=vbp}
 C {lab_pin.sym} 460 1200 0 1 {name=l76 lab=vdd}
 T {11 units, 220 uA fast} 520 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 860 1200 0 0 {name=M18 W=88 L=0.5 nf=11 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/pfet_01v8.sym} 860 1200 0 0 {name=M18 W=8 L=0.5 nf=1 mult=11 model=pfet_01v8 spiceprefix=X
+ad=1.265 pd=9.044
+as=1.265 ps=9.044
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 880 1170 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 880 1230 0 1 {name=l78 lab=outn}
@@ -232,9 +232,9 @@ C {lab_pin.sym} 40 1830 0 1 {name=l96 lab=vm}
 C {lab_pin.sym} 0 1800 0 0 {name=l97 lab=vcl}
 C {lab_pin.sym} 40 1800 0 1 {name=l98 lab=vss}
 T {clamp replica} 100 1870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 1800 0 0 {name=M26 W=16 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+C {sky130_fd_pr/nfet_01v8.sym} 440 1800 0 0 {name=M26 W=8 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+ad=1.16 pd=8.29
+as=2.32 ps=16.58
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 460 1770 0 1 {name=l99 lab=vm}
 C {lab_pin.sym} 460 1830 0 1 {name=l100 lab=vss}

@@ -257,7 +257,11 @@ proc read_leaf {path} {
                 dict set par [string tolower $k] $v
             }
         }
-        dict set out $name [dict create nodes $nodes model $model w [dict get $par w] l [dict get $par l] nf [dict get $par nf]]
+        # per-finger devices (nf = 1, mult = fingers) are drawn as one
+        # device of mult fingers
+        set fingers [expr {[dict get $par nf] * ([dict exists $par mult] ? [dict get $par mult] : 1)}]
+        set width [expr {[dict get $par w] * $fingers / [dict get $par nf]}]
+        dict set out $name [dict create nodes $nodes model $model w $width l [dict get $par l] nf $fingers]
     }
     return $out
 }
