@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 TCLSH    ?= tclsh
 CONFIG   := signoff/adc.toml
 
-.PHONY: all netlist sim test test-measure test-rtl signoff cmsweep settling oppoint mismatch crossings linearity clean
+.PHONY: all netlist sim test test-measure test-rtl signoff cmsweep settling dynamic dynamic-fast dynamic-slow oppoint mismatch crossings linearity clean
 
 all: netlist layout
 
@@ -55,6 +55,21 @@ settling: $(SETTLING_CORNERS:%=settling-%)
 settling-%: netlist layout
 	-signoff sim $(CONFIG) residue --corner $* --out $(BUILD)/settling/fast.$*
 	-signoff sim $(CONFIG) residue --corner $* --at clock_period=500n --out $(BUILD)/settling/slow.$*
+
+# Memory and compression of stages one and two from the model's stage-one
+# transient at 8 MS/s and with a 500 ns clock, full bias; the change is the
+# dynamic error.  make -j2 dynamic runs both clocks side by side
+DYNAMIC_CORNER ?= ss_hot
+DYNAMIC_OUT    := $(BUILD)/dynamic/$(DYNAMIC_CORNER)
+
+dynamic: dynamic-fast dynamic-slow
+	$(TCLSH) measure/dynamic.tcl $(DYNAMIC_OUT)
+
+dynamic-fast: netlist layout
+	signoff sim $(CONFIG) dynamic --corner $(DYNAMIC_CORNER) --out $(DYNAMIC_OUT)/fast
+
+dynamic-slow: netlist layout
+	signoff sim $(CONFIG) dynamic --corner $(DYNAMIC_CORNER) --at clock_period=500n --out $(DYNAMIC_OUT)/slow
 
 # Opamp and cmamp tail headroom at ss, 1.4 V, 0 C in both speeds
 oppoint: netlist layout

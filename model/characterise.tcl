@@ -7,6 +7,7 @@ source [file join $model_root measure wave.tcl]
 source [file join $model_root measure noise.tcl]
 source [file join $model_root measure ratio.tcl]
 source [file join $model_root model fit.tcl]
+source [file join $model_root measure dynamic.tcl]
 
 namespace eval model {
     variable root $::model_root
@@ -507,6 +508,24 @@ echo \"opamp_gain \$&opamp_gain\" >> static_gain.txt
         ratio [dict get $ratios gain]]
 }
 
+# ---------------------------------------------------------- stage residues ---
+
+# Residue rows of stage one on the driver's input and of stage two on stage
+# one's residue, from one stage-one transient.  Stage one's rows keep the
+# threshold networks and the back end's input.  Returns {first second drawn}.
+proc model::stage_residues {folder header netlist vdd vgnd1 narrow period} {
+    variable levels
+    lassign [model::transient $folder $header $netlist $vdd $vgnd1 $narrow $period $levels] table drawn
+    set rows [model::conversions $table $vdd [llength $levels]]
+    set first [lrange $rows 1 end]
+    set second {}
+    foreach row [lrange $rows 1 end] previous [lrange $rows 0 end-1] {
+        lappend second [dict create input [dict get $row residue] previous [dict get $previous residue] \
+            residue [dict get $row backend_input] decision [dict get $row decision_two]]
+    }
+    return [list $first $second $drawn]
+}
+
 # ---------------------------------------------------------- characterise ---
 
 # Parameters of one mode and clock period.  Stage one is fitted on the
@@ -518,7 +537,6 @@ echo \"opamp_gain \$&opamp_gain\" >> static_gain.txt
 # stage one's noise holds for every stage.  Returns {parameters figures
 # shared}, where shared carries the draws that the modes of one run share.
 proc model::characterise {folder header netlist vdd vgnd1 narrow period {shared {}}} {
-    variable levels
     variable stages
     file mkdir $folder
 
@@ -526,9 +544,8 @@ proc model::characterise {folder header netlist vdd vgnd1 narrow period {shared 
     if {![dict exists $shared stages]} {
         dict set shared stages [model::stage_ratios [file join $folder capacitors] $header $netlist]
     }
-    lassign [model::transient [file join $folder transient] $header $netlist $vdd $vgnd1 $narrow $period $levels] \
-        table drawn
-    set rows [model::conversions $table $vdd [llength $levels]]
+    lassign [model::stage_residues [file join $folder transient] $header $netlist $vdd $vgnd1 $narrow $period] \
+        first_rows second_rows drawn
     set noise_key noise_$narrow
     if {![dict exists $shared $noise_key]} {
         dict set shared $noise_key [model::noise [file join $folder noise] $header $netlist $narrow]
@@ -536,13 +553,7 @@ proc model::characterise {folder header netlist vdd vgnd1 narrow period {shared 
     set noise [dict get $shared $noise_key]
 
     # Residue fits of stage one and of stage two
-    set first_rows [lrange $rows 1 end]
     set fit_one [fit::residue $first_rows $vdd]
-    set second_rows {}
-    foreach row [lrange $rows 1 end] previous [lrange $rows 0 end-1] {
-        lappend second_rows [dict create input [dict get $row residue] previous [dict get $previous residue] \
-            residue [dict get $row backend_input] decision [dict get $row decision_two]]
-    }
     set fit_two [fit::residue $second_rows $vdd]
 
     # The static gain is read without mismatch, so each transient stage's
@@ -636,17 +647,14 @@ proc model::characterise {folder header netlist vdd vgnd1 narrow period {shared 
     }
 
     # Figures in LSB at each stage's own input, full scale
-    set lsb [expr {$vdd / 1024.0}]
-    set full [expr {$vdd / 2.0}]
     set figures [dict create loop_gain_db [expr {20.0 * log10($loop_gain)}] noise_uv [expr {1e6 * [dict get $noise noise]}]]
     foreach source $dynamic label {stage1 stage2} {
-        set fit [dict get $source fit]
-        set gain [dict get $fit gain]
-        dict set figures ${label}_gain_error_pct  [expr {100.0 * ($gain / 2.0 - 1.0)}]
+        set scaled [dynamic::figures [dict get $source fit] $vdd]
+        dict set figures ${label}_gain_error_pct  [dict get $scaled gain_error_pct]
         dict set figures ${label}_settle_pct      [expr {100.0 * [dict get $source settle]}]
-        dict set figures ${label}_memory_lsb      [expr {[dict get $fit memory] * $full / $gain / $lsb}]
-        dict set figures ${label}_compression_lsb [expr {[dict get $fit compression] * pow($full, 3) / $gain / $lsb}]
-        dict set figures ${label}_fit_residual_lsb [expr {[dict get $fit residual] / $gain / $lsb}]
+        foreach name {memory_lsb compression_lsb fit_residual_lsb} {
+            dict set figures ${label}_$name [dict get $scaled $name]
+        }
     }
     dict set figures threshold_hi_mv [expr {1e3 * ([dict get $parameters stage1_threshold_hi] + [dict get $parameters stage1_offset_hi])}]
     dict set figures threshold_lo_mv [expr {1e3 * ([dict get $parameters stage1_threshold_lo] + [dict get $parameters stage1_offset_lo])}]
