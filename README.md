@@ -223,6 +223,7 @@ are quoted in this section with the commit they ran on.
 | `make layout-ratio` | Cs/Cf and the reference packet per side from signoff's extraction |
 | `make layout-png` | doc/stage_core.png from the GDS, with KLayout |
 | `make settling` | residue bench at ss_hot, ss_cold and ff_cold at 8 MS/s and with a 500 ns clock |
+| `make dynamic` | stage-one transient at ss_hot at 8 MS/s and with a 500 ns clock, and the memory and compression of stages one and two at each clock (`DYNAMIC_CORNER` picks another corner) |
 | `make mismatch` | residue and threshold benches on mismatch seeds 1 to 8 at tt |
 | `make crossings` | residue, loop, noise, threshold, cmsweep and startup at the four crossing corners |
 | `make oppoint` | loop bench at ss_cold, for the tail headroom of the opamp and cmamp |
@@ -320,7 +321,54 @@ At ss_hot the settling part is 0.47 mV, over the 0.25 mV that the settling
 budget allows, and it cancels most of the static part, so the residue row
 is met with the errors of both signs.
 
-### 5.5 Drawn core
+### 5.5 Dynamic error at ss_hot
+
+`make dynamic` runs the model's stage-one transient through the `dynamic`
+bench in fast mode, once at 8 MS/s and once with a 500 ns clock. Stage one
+is loaded by stage two and the back end, and its nine inputs alternate in
+sign and level after two warm-up conversions. Each stage's residue is
+fitted by least squares as the model fits it, stage one on its driver's
+input and stage two on stage one's residue. measure/dynamic.tcl prints the
+memory in LSB per full scale of the previous input, the compression in LSB
+at full scale, the rms that the fit leaves and the gain error against 2,
+all at the stage's own input. The figure with the 500 ns clock is the
+static part, and its change to the 8 MS/s figure is the dynamic part. Each
+run takes under a minute, and `make -j2 dynamic` runs both clocks side by
+side.
+
+The following table gives the figures at ss_hot (ss, 1.4 V, 85 C), measured
+on commit e6d78b0 with the extracted core.
+
+| Stage | Figure | 8 MS/s | 500 ns clock, static | Dynamic part |
+|---|---|---|---|---|
+| 1 | Memory (LSB per full scale) | -0.002 | -0.002 | 0.001 |
+| 1 | Compression at full scale (LSB) | -0.042 | -0.030 | -0.012 |
+| 1 | Fit residual, rms (LSB) | 0.010 | 0.007 | 0.003 |
+| 1 | Gain error (%) | -0.045 | -0.013 | -0.032 |
+| 2 | Memory (LSB per full scale) | 0.311 | 0.004 | 0.306 |
+| 2 | Compression at full scale (LSB) | -2.325 | -0.033 | -2.292 |
+| 2 | Fit residual, rms (LSB) | 0.064 | 0.013 | 0.050 |
+| 2 | Gain error (%) | -0.896 | -0.296 | -0.600 |
+
+Stage one, driven by the bench's source, shows neither memory nor
+compression at either clock. Stage two, driven by an opamp that resets
+onto gnd1 and steps up to 0.85 V per side, carries 2.3 LSB of compression
+and 0.31 LSB of memory at 8 MS/s, and both are gone with the 500 ns clock.
+These are the stage-two dynamics that the model gives to stages two to
+eight (Design failures, item 25). The converter's codes at ss_hot carry
+about 2 LSB of memory and 4.5 LSB of compression, and how the stage
+figures add up to those was not traced.
+
+Stage two's figures at the three corners run, all on commit e6d78b0, are
+given below. Stage one stays within 0.05 LSB at every one of them.
+
+| Corner | Memory, 8 MS/s (LSB) | Memory, 500 ns (LSB) | Compression, 8 MS/s (LSB) | Compression, 500 ns (LSB) | Fit residual, 8 MS/s (LSB) |
+|---|---|---|---|---|---|
+| ss_hot | 0.311 | 0.004 | -2.325 | -0.033 | 0.064 |
+| ss_cold | 0.240 | 0.002 | -2.402 | 0.060 | 0.067 |
+| tt | 0.047 | 0.005 | -0.829 | -0.008 | 0.048 |
+
+### 5.6 Drawn core
 
 layout/stage_core.tcl draws the core in Magic by coordinates, from the leaf
 sizes in build/cells, and doc/stage_core.png shows it. The MIM array is
@@ -330,7 +378,7 @@ checks DRC and LVS and holds the row `capacitor_ratio`, which reads Cs/Cf
 and the reference packet per side from signoff's extraction
 (measure/ratio.tcl).
 
-### 5.6 Model
+### 5.7 Model
 
 model/adc_model.sv is a real-number model of the eight stages and the back
 end, clocked as the converter is, which gives the same 19 decision bits to
@@ -360,7 +408,7 @@ measure/spectrum.tcl. The sine bench characterises its own corner on a
 second core while the converter runs, runs the model with its noise off on
 the inputs held on stage one's Cs, and prints model_error_lsb.
 
-### 5.7 Correction logic
+### 5.8 Correction logic
 
 benches/logic_bench.sv drives adc_correct with the model's decisions for a
 sine, a slow ramp and inputs beyond full scale, with ideal and with offset
