@@ -279,7 +279,7 @@ C {lab_pin.sym} 3200 500 0 0 {name=l154 lab=vinp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 590 0 0 {name=C1HIP7 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3200 560 0 0 {name=l155 lab=hi_p}
 C {lab_pin.sym} 3200 620 0 0 {name=l156 lab=vinp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 710 0 0 {name=C2HIP model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 710 0 0 {name=C2HIP model=cap_mim_m3_1 W=2.42 L=2.42 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3200 680 0 0 {name=l157 lab=hi_p}
 C {lab_pin.sym} 3200 740 0 0 {name=l158 lab=threshold}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 830 0 0 {name=CMHIP0 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
@@ -320,7 +320,7 @@ C {lab_pin.sym} 3500 500 0 0 {name=l182 lab=vinn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 590 0 0 {name=C1HIN7 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3500 560 0 0 {name=l183 lab=hi_n}
 C {lab_pin.sym} 3500 620 0 0 {name=l184 lab=vinn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 710 0 0 {name=C2HIN model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 710 0 0 {name=C2HIN model=cap_mim_m3_1 W=2.42 L=2.42 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3500 680 0 0 {name=l185 lab=hi_n}
 C {lab_pin.sym} 3500 740 0 0 {name=l186 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3500 830 0 0 {name=CMHIN0 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
@@ -363,7 +363,7 @@ C {lab_pin.sym} 3900 500 0 0 {name=l210 lab=vinp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 590 0 0 {name=C1LOP7 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3900 560 0 0 {name=l211 lab=lo_p}
 C {lab_pin.sym} 3900 620 0 0 {name=l212 lab=vinp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 710 0 0 {name=C2LOP model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 710 0 0 {name=C2LOP model=cap_mim_m3_1 W=2.42 L=2.42 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3900 680 0 0 {name=l213 lab=lo_p}
 C {lab_pin.sym} 3900 740 0 0 {name=l214 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 830 0 0 {name=CMLOP0 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
@@ -404,7 +404,7 @@ C {lab_pin.sym} 4200 500 0 0 {name=l238 lab=vinn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 590 0 0 {name=C1LON7 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4200 560 0 0 {name=l239 lab=lo_n}
 C {lab_pin.sym} 4200 620 0 0 {name=l240 lab=vinn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 710 0 0 {name=C2LON model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 710 0 0 {name=C2LON model=cap_mim_m3_1 W=2.42 L=2.42 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4200 680 0 0 {name=l241 lab=lo_n}
 C {lab_pin.sym} 4200 740 0 0 {name=l242 lab=threshold}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 830 0 0 {name=CMLON0 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}

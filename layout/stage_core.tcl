@@ -470,25 +470,39 @@ foreach side {p n} {
     }
 }
 
-# Further tracks outward of the buses, per side (the n side mirrors)
+# Further tracks outward of the buses, per side (the n side mirrors).  The
+# two slots between xtop and threshold stay free, so that the threshold line
+# keeps away from the top plates and the gnd1 buffer keeps its place.
 set k 0
-foreach nm {g1 s3 s4 s5 own opposite cmp_reset xtop hi lo threshold} {
-    set BX(p,$nm) [expr {$BUSOUT - 1.5 * $k}]
-    set BX(n,$nm) [mx $BX(p,$nm)]
+foreach nm {g1 s3 s4 s5 own opposite cmp_reset xtop {} {} threshold} {
+    if {$nm ne {}} {
+        set BX(p,$nm) [expr {$BUSOUT - 1.5 * $k}]
+        set BX(n,$nm) [mx $BX(p,$nm)]
+    }
     incr k
 }
 set TRACKOUT [expr {$BUSOUT - 1.5 * $k}]
+
+# The comparator nodes rise inside the array's width, right of their
+# networks, each between two vss tracks (the n side mirrors)
+set k 0
+foreach nm {shield_hi hi shield_lo lo shield_end} {
+    set BX(p,$nm) [expr {[cx 0] + 1.4 + 4.0 * 10 + 3.9 + 1.5 * $k}]
+    set BX(n,$nm) [mx $BX(p,$nm)]
+    incr k
+}
 dict set NET p,xtop top_n; dict set NET n,xtop top_p
 # The n side mirrors the p side's hi comparator with its lo one (lo_n has
 # the threshold capacitor, as hi_p has), so its hi and lo tracks swap.
 dict set NET p,hi hi_p; dict set NET n,hi lo_n; dict set NET p,lo lo_p; dict set NET n,lo hi_n
 foreach nm {g1 s3 s4 s5 own opposite cmp_reset threshold} { dict set NET p,$nm $nm; dict set NET n,$nm $nm }
+foreach nm {shield_hi shield_lo shield_end} { dict set NET p,$nm vss; dict set NET n,$nm vss }
 
 # Track x of a net on a side
 proc tx {side net} {
     foreach key [array names ::BX $side,*] {
         set rl [lindex [split $key ,] 1]
-        if {[dict get $::NET $side,$rl] eq $net && $rl ni {Z2 Z3}} { return $::BX($key) }
+        if {[dict get $::NET $side,$rl] eq $net && $rl ni {Z2 Z3} && ![string match shield* $rl]} { return $::BX($key) }
     }
     error "no track for $net on $side"
 }
@@ -546,30 +560,38 @@ foreach {nm d gn s w} $SW {
 }
 set SWBOT $ytop
 
-# Comparator input networks: per row 11 units of 2.4 um, C1 x 8 on the
-# input, C2 on threshold or vss, CM x 2 on threshold; top plates joined in
-# metal4 to the row's net.
+# Comparator input networks: per row 11 units, C1 x 8 on the input, C2 on
+# threshold or vss, CM x 2 on threshold; top plates joined in metal4 to the
+# row's net.  The lo row is the hi row one pitch lower and the n side
+# mirrors the p side, so that every node sees the same lines: its own node
+# line and track between vss lines, and its own bottom-plate lines.  Only
+# the C2 line changes net from row to row.
 set CN {
     p hi vinp threshold
     p lo vinp vss
     n hi vinn threshold
     n lo vinn vss
 }
-set yr [expr {$SWBOT - 3.8}]
+set C2W [lsize mdac C2HIP w]
+set C2L [lsize mdac C2HIP l]
+set CNPITCH 8.6
+set yr [expr {$SWBOT - 4.8}]
 set k 0
 foreach {side nm vin c2} $CN {
-    set yrow [expr {$yr - 8.2 * ($k % 2)}]
+    set yrow [expr {$yr - $CNPITCH * ($k % 2)}]
     set xs {}
     for {set i 0} {$i < 11} {incr i} {
         set x [expr {[cx 0] + 1.4 + 4.0 * $i}]
         if {$side eq "n"} { set x [mx $x] }
         lappend xs $x
-        mim $x $yrow $UC $UC
+        if {$i == 8} { mim $x $yrow $C2W $C2L } else { mim $x $yrow $UC $UC }
     }
     # bottom plates by group, each taken down to its own metal2 line
     foreach {i1 i2 net dy} [list 0 7 $vin 2.6 8 8 $c2 3.4 9 10 threshold 4.2] {
         set xa [lindex $xs $i1]; set xb [lindex $xs $i2]
-        R metal3 [expr {min($xa,$xb) - 1.4}] [expr {$yrow - 1.4}] [expr {max($xa,$xb) + 1.4}] [expr {$yrow + 1.4}]
+        set hw [expr {$i1 == 8 ? $C2W / 2.0 + 0.2 : 1.4}]
+        set hl [expr {$i1 == 8 ? max($C2L / 2.0 + 0.2, 1.4) : 1.4}]
+        R metal3 [expr {min($xa,$xb) - $hw}] [expr {$yrow - $hl}] [expr {max($xa,$xb) + $hw}] [expr {$yrow + $hl}]
         set yl [expr {$yrow - $dy}]
         R metal3 [expr {$xa - 0.25}] [expr {$yl - 0.25}] [expr {$xa + 0.25}] [expr {$yrow - 1.0}]
         V v2 $xa $yl
@@ -578,22 +600,46 @@ foreach {side nm vin c2} $CN {
         V v2 $xt $yl
         lappend TRK([tk $xt]) $yl
     }
-    # top plates
+    # top plates, taken up from the last unit and across to the node track
     set xa [lindex $xs 0]; set xb [lindex $xs end]
     R metal4 [expr {min($xa,$xb)}] [expr {$yrow - 0.5}] [expr {max($xa,$xb)}] [expr {$yrow + 0.5}]
-    R metal4 [expr {$xa - 0.5}] $yrow [expr {$xa + 0.5}] [expr {$yrow + 3.1}]
+    R metal4 [expr {$xb - 0.5}] $yrow [expr {$xb + 0.5}] [expr {$yrow + 3.1}]
     set yl [expr {$yrow + 3.0}]
-    V v3 $xa $yl
-    V v2 $xa $yl
+    V v3 $xb $yl
+    V v2 $xb $yl
     set xt [tx $side [dict get $NET $side,$nm]]
-    ht $yl [expr {min($xa,$xt) - 0.2}] [expr {max($xa,$xt) + 0.2}]
+    ht $yl [expr {min($xb,$xt) - 0.2}] [expr {max($xb,$xt) + 0.2}]
     V v2 $xt $yl
     lappend TRK([tk $xt]) $yl
+    # vss lines above the node line and below the row, from the Z track to
+    # the last vss track (the lo row's upper line is the hi row's lower one)
+    if {$side eq "n"} { set MIR 1 }
+    set lines [expr {$k % 2 ? [list [expr {$yrow - 4.9}]] : [list [expr {$yrow + 3.7}] [expr {$yrow - 4.9}]]}]
+    foreach ys $lines {
+        ht $ys [expr {$BX(p,Z) - 0.2}] [expr {$BX(p,shield_end) + 0.2}]
+        foreach rl {Z shield_hi shield_lo shield_end} {
+            V v2 $BX(p,$rl) $ys
+            lappend TRK([tk $BX(p,$rl)]) $ys
+        }
+    }
+    set MIR 0
     incr k
 }
-# (2 um more below the networks' threshold lines, which otherwise couple
-# more to the first top-plate crossing than to the second)
-set CNBOT [expr {$yr - 8.2 - 4.2 - 2.6}]
+
+# The vss tracks reach up as far as the node tracks, to the reset switches.
+# The hi track reaches down to the shield line above the lo node line, so
+# that both nodes carry about the same length of track.
+foreach side {p n} {
+    set ys {}
+    foreach rl {hi lo} { lappend ys {*}$TRK([tk $BX($side,$rl)]) }
+    foreach rl {shield_hi shield_lo shield_end} {
+        lappend TRK([tk $BX($side,$rl)]) [tcl::mathfunc::max {*}$ys]
+    }
+    lappend TRK([tk $BX($side,hi)]) [expr {$yr - 4.9}]
+}
+# (2.6 um below the last vss line: the networks' threshold lines otherwise
+# couple more to the first top-plate crossing than to the second)
+set CNBOT [expr {$yr - $CNPITCH - 4.9 - 2.6}]
 
 # Lines across the middle, below the comparator networks, joining the two
 # sides' tracks of the shared nets

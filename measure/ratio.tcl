@@ -115,8 +115,34 @@ proc ratio::side {capacitors side} {
     return [list $sampling $feedback $whole $part]
 }
 
-# Cs/Cf and (C - 3/4 C)/Cs per side, and the worst error in percent
-# against 2 and 1/8
+# Comparator input networks: node, its input, its partner, and +1 where
+# the node holds C2 on the threshold line or -1 where the partner does
+proc ratio::networks {} {
+    return {
+        hi_p vinp hi_n  1
+        hi_n vinn hi_p -1
+        lo_p vinp lo_n -1
+        lo_n vinn lo_p  1
+    }
+}
+
+# Effective C2/C1 of one network.  Both nodes of a comparator carry the CM
+# units and their share of wiring to the threshold line, so C2 is the
+# node's threshold capacitance beyond its partner's.  C1 is everything from
+# the node to its input, wiring included.
+proc ratio::network {capacitors node input partner sign} {
+    set first [ratio::between $capacitors $node $input]
+    set own [ratio::between $capacitors $node threshold]
+    set other [ratio::between $capacitors $partner threshold]
+    if {$first <= 0.0} { error "ratio: no C1 on $node" }
+    if {$own <= 0.0} { error "ratio: no threshold capacitance on $node" }
+    if {$other <= 0.0} { error "ratio: no threshold capacitance on $partner" }
+    return [expr {$sign * ($own - $other) / $first}]
+}
+
+# Cs/Cf and (C - 3/4 C)/Cs per side with the worst error in percent against
+# 2 and 1/8, and each comparator network's C2/C1 with the worst error in
+# percent against 1/8
 proc ratio::measure {path} {
     set capacitors [ratio::capacitors $path]
     set figures {}
@@ -132,5 +158,14 @@ proc ratio::measure {path} {
         }
     }
     dict set figures ratio_error_pct $worst
+
+    set worst 0.0
+    foreach {node input partner sign} [ratio::networks] {
+        set value [ratio::network $capacitors $node $input $partner $sign]
+        dict set figures network_$node $value
+        set error [expr {100.0 * abs($value * 8.0 - 1.0)}]
+        if {$error > $worst} { set worst $error }
+    }
+    dict set figures network_error_pct $worst
     return $figures
 }
