@@ -295,13 +295,16 @@ cm_in give over half of the opamp term.
 ----------
 
 Stage one's core is drawn in Magic by layout/stage_core.tcl and measures
-314 um by 409 um. The MIM array is mirrored common-centroid within a ring of
+314 um by 411 um. The MIM array is mirrored common-centroid within a ring of
 dummies, and the opamp's input pair is common-centroid with dummies.
 ``signoff run signoff/stage_core.toml`` checks its DRC and LVS and reads
 Cs/Cf and the reference packet per side from the extraction. In the CI run
 of commit 029cf39 it passed DRC with no error and LVS with the netlists
 matched, and the ratio bench read a worst ratio error of 0.0013 % against
-0.02 %. The
+0.02 %. The comparator networks were redrawn after that run as mirror
+images of one another, with every node between vss lines, and the ratio
+bench now also holds each network's C2/C1 to 1/8 within 1 % (0.19 % on
+the redrawn core). The
 extraction merges parallel fingers and stands for every stage's core in
 the converter benches.
 

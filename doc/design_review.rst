@@ -337,9 +337,9 @@ no part in them, with runs of the noise bench, an operating point and a
 residue deck at tt and separate runs of the sine deck. The plan changed
 for these findings was then reviewed in turn (R23 to R27), and R28 comes
 from converter runs at ss_hot with a slower clock and in narrow mode. R17,
-R19, R22 and R27 are repaired with the model and its benches. R18, R20,
-R21 and R23 to R26 come with the opamp redesign, and R28 is measured now
-and repaired with it.
+R19, R22 and R27 are repaired with the model and its benches, and R18 with
+the redrawn comparator networks. R20, R21 and R23 to R26 come with the opamp
+redesign, and R28 is measured now and repaired with it.
 
 .. list-table::
    :header-rows: 1
@@ -369,11 +369,18 @@ and repaired with it.
        unequally to their nodes, so the stage thresholds read +-147 mV
        against +-187.5 mV.
      - serious
-     - Comes with the redrawn core: the threshold line mirrored between
-       the four networks, the input lines shielded, C2 sized for what
-       remains.
-     - Not built yet. The model reads each threshold from the circuit
-       (``model`` bench, ``threshold_hi_mv`` and ``threshold_lo_mv``).
+     - The networks are redrawn as mirror images: the lo row repeats the
+       hi row one pitch lower, the n side mirrors the p side, and each node
+       rises on its own track between vss tracks, with vss lines above and
+       below its node line. C2 is 2.42 um square beside 2.4 um units, for
+       the wiring that remains on C1.
+     - Row ``comparator_networks`` (``network_error_pct``, at most 1 %)
+       and ``tests/test_ratio.tcl``. On the redrawn core the row reads
+       0.19 %. The threshold bench at tt reads t0 at -VDD/8 and t1 6 mV
+       nearer zero than +VDD/8, at its 6 mV step, where both read 42 mV
+       nearer zero before. The model reads each threshold from the
+       circuit (``model`` bench, ``threshold_hi_mv`` and
+       ``threshold_lo_mv``).
    * - R19
      - Stage one's comparator networks left reset 0.12 ns before trk rose
        at tt (0.11 to 0.22 ns over the corners).

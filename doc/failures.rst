@@ -525,3 +525,28 @@ with other runs beside them, and read 0.7018 against 0.7014 LSB rms and
 58.21 against 58.09 dB. The residue bench at the four corners read within
 0.04 mV of the earlier figures, with the comparator reset 0.68 to 1.54 ns
 ahead of trk.
+
+30. Short and MIM spacing in the redrawn comparator networks
+------------------------------------------------------------
+
+The first redraw of the comparator networks put three vss tracks among the
+node tracks outward of the buses. That moved the gnd1 buffer's track field
+4.5 um outward, its vss track landed on the buffer's MIM bottom plate, and
+the extraction reported g1 and vss shorted. The node tracks now rise inside
+the array's width, right of their networks, so the track field keeps its
+width. There the first vss track lay 1.3 um from the CM units' capm, under
+the 1.34 um of capm.11 and the 1.2 um of capm.2b, and the tracks were moved
+1 um away from the networks. Taking the hi and lo tracks out of the field
+also put the threshold track beside xtop, which raised the threshold line's
+coupling to each top plate from 1.3 to 2.1 fF. Two slots are now left free
+between xtop and threshold, and the coupling is 1.37 fF.
+
+The redraw also removed about 1.7 fF from hi_p to top_n and from lo_n to
+top_p, and 0.2 fF from each node to its side's top plate, summing node and
+output, where the old node lines crossed the buses. The residue bench at
+tt read 0.45 mV on commit 38dad63 (+0.45 and -0.20 mV at plus and minus
+three quarters) and reads 0.53 mV on the redrawn core (-0.28 and
++0.53 mV). The error's odd part changed sign, as it would if the removed
+cross-couplings had cancelled part of the gain error, but no run has
+isolated them. At ss_hot the redrawn core reads 0.07 mV, against 0.60 mV
+in the CI run of commit 029cf39.

@@ -328,7 +328,15 @@ mirrored common-centroid with a ring of dummies, and the opamp's input pair
 is common-centroid with dummies. `signoff run signoff/stage_core.toml`
 checks DRC and LVS and holds the row `capacitor_ratio`, which reads Cs/Cf
 and the reference packet per side from signoff's extraction
-(measure/ratio.tcl).
+(measure/ratio.tcl). The same script reads each comparator network's C2/C1
+by net, with its wiring to the threshold line and to its input, for the
+row `comparator_networks` (1/8 within 1 %). The four networks are mirror
+images of one another, and each node runs between vss lines and tracks.
+C2 is drawn 2.42 um square beside 2.4 um units to make up for the wiring
+that stays on C1. The stage thresholds of sections 5.2 and 5.3 were read
+before the networks were redrawn. After it the threshold bench at tt read
+t0 at -VDD/8 and t1 6 mV nearer zero than +VDD/8, at its 6 mV step, where
+both had read 42 mV nearer zero.
 
 ### 5.6 Model
 
