@@ -238,24 +238,24 @@ C {lab_pin.sym} 1720 2070 0 1 {name=l133 lab=tail}
 C {lab_pin.sym} 1720 2130 0 1 {name=l134 lab=dref}
 C {lab_pin.sym} 1680 2100 0 0 {name=l135 lab=ref}
 C {lab_pin.sym} 1720 2100 0 1 {name=l136 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -400 2400 0 0 {name=M8 W=6 L=0.5 nf=1 mult=3 model=nfet_01v8 spiceprefix=X
-ad=1.16 pd=8.387
-as=1.16 ps=8.387
+C {sky130_fd_pr/nfet_01v8.sym} -400 2400 0 0 {name=M8 W=6 L=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+ad=0.87 pd=6.29
+as=1.305 ps=9.435
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -380 2370 0 1 {name=l137 lab=cmc}
 C {lab_pin.sym} -380 2430 0 1 {name=l138 lab=ya}
 C {lab_pin.sym} -420 2400 0 0 {name=l139 lab=vcn}
 C {lab_pin.sym} -380 2400 0 1 {name=l140 lab=vss}
 T {opamp cascode finger density} -320 2470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 20 2400 0 0 {name=M9 W=3.62 L=0.35 nf=1 mult=3 model=nfet_01v8 spiceprefix=X
-ad=0.6999 pd=5.213
-as=0.6999 ps=5.213
+C {sky130_fd_pr/nfet_01v8.sym} 20 2400 0 0 {name=M9 W=3.62 L=0.35 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+ad=0.5249 pd=3.91
+as=0.7873 ps=5.865
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 40 2370 0 1 {name=l141 lab=ya}
 C {lab_pin.sym} 40 2430 0 1 {name=l142 lab=vss}
 C {lab_pin.sym} 0 2400 0 0 {name=l143 lab=cmc}
 C {lab_pin.sym} 40 2400 0 1 {name=l144 lab=vss}
-T {three sink fingers, 2 % wide to center the CM over corners. The third lifts the cmc pole for the narrow-mode CM loop.} 100 2470 0 0 0.2 0.2 {}
+T {four sink fingers, 2 % wide to center the CM over corners. The fourth lifts the cmc pole for the narrow-mode CM loop.} 100 2470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 2400 0 0 {name=M10 W=6 L=0.5 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad=0.87 pd=6.29
 as=1.74 ps=12.58
@@ -288,12 +288,12 @@ C {lab_pin.sym} 1720 2370 0 1 {name=l157 lab=yc}
 C {lab_pin.sym} 1720 2430 0 1 {name=l158 lab=vss}
 C {lab_pin.sym} 1680 2400 0 0 {name=l159 lab=dref}
 C {lab_pin.sym} 1720 2400 0 1 {name=l160 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} -400 2700 0 0 {name=M16 W=10 L=0.5 nf=1 mult=3 model=pfet_01v8 spiceprefix=X
-ad=1.933 pd=13.72
-as=1.933 ps=13.72
+C {sky130_fd_pr/pfet_01v8.sym} -400 2700 0 0 {name=M16 W=10 L=0.5 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
+ad=1.45 pd=10.29
+as=2.175 ps=15.43
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -380 2670 0 1 {name=l161 lab=vdd}
 C {lab_pin.sym} -380 2730 0 1 {name=l162 lab=cmc}
 C {lab_pin.sym} -420 2700 0 0 {name=l163 lab=vbp}
 C {lab_pin.sym} -380 2700 0 1 {name=l164 lab=vdd}
-T {returns 75 uA fast, the diode current} -320 2770 0 0 0.2 0.2 {}
+T {returns 100 uA fast, the diode current} -320 2770 0 0 0.2 0.2 {}

@@ -91,69 +91,69 @@ C {lab_pin.sym} 460 300 0 1 {name=l32 lab=vdd}
 T {Folded cascode} -400 490 0 0 0.4 0.4 {}
 L 4 -400 512 2000 512 {}
 T {The PMOS cascode gates sit on vss. Their sources settle near 1 V, so the top sources stay saturated at 1.4 V.} 300 492 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -400 600 0 0 {name=M7 W=3.55 L=0.35 nf=1 mult=14 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -400 600 0 0 {name=M7 W=3.55 L=0.35 nf=1 mult=18 model=nfet_01v8 spiceprefix=X
 ad=0.5147 pd=3.84
-as=0.5883 ps=4.389
+as=0.5719 ps=4.267
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -380 570 0 1 {name=l33 lab=fa}
 C {lab_pin.sym} -380 630 0 1 {name=l34 lab=vss}
 C {lab_pin.sym} -420 600 0 0 {name=l35 lab=cmc}
 C {lab_pin.sym} -380 600 0 1 {name=l36 lab=vss}
-T {14 fingers, matched to the cmamp diode} -320 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 20 600 0 0 {name=M8 W=3.55 L=0.35 nf=1 mult=14 model=nfet_01v8 spiceprefix=X
+T {18 fingers, 4.5 times the cmamp diode} -320 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 20 600 0 0 {name=M8 W=3.55 L=0.35 nf=1 mult=18 model=nfet_01v8 spiceprefix=X
 ad=0.5147 pd=3.84
-as=0.5883 ps=4.389
+as=0.5719 ps=4.267
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 40 570 0 1 {name=l37 lab=fb}
 C {lab_pin.sym} 40 630 0 1 {name=l38 lab=vss}
 C {lab_pin.sym} 0 600 0 0 {name=l39 lab=cmc}
 C {lab_pin.sym} 40 600 0 1 {name=l40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 440 600 0 0 {name=M9 W=6 L=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 440 600 0 0 {name=M9 W=6 L=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
 ad=0.87 pd=6.29
-as=1.305 ps=9.435
+as=1.087 ps=7.862
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 460 570 0 1 {name=l41 lab=oa}
 C {lab_pin.sym} 460 630 0 1 {name=l42 lab=fa}
 C {lab_pin.sym} 420 600 0 0 {name=l43 lab=vcn}
 C {lab_pin.sym} 460 600 0 1 {name=l44 lab=vss}
 T {25 uA per finger} 520 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 860 600 0 0 {name=M10 W=6 L=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 860 600 0 0 {name=M10 W=6 L=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
 ad=0.87 pd=6.29
-as=1.305 ps=9.435
+as=1.087 ps=7.862
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 880 570 0 1 {name=l45 lab=ob}
 C {lab_pin.sym} 880 630 0 1 {name=l46 lab=fb}
 C {lab_pin.sym} 840 600 0 0 {name=l47 lab=vcn}
 C {lab_pin.sym} 880 600 0 1 {name=l48 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 600 0 0 {name=M11 W=8 L=0.5 nf=1 mult=5 model=pfet_01v8 spiceprefix=X
-ad=1.392 pd=9.948
+C {sky130_fd_pr/pfet_01v8.sym} 1280 600 0 0 {name=M11 W=8 L=0.5 nf=1 mult=10 model=pfet_01v8 spiceprefix=X
+ad=1.16 pd=8.29
 as=1.392 ps=9.948
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1300 570 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1300 630 0 1 {name=l50 lab=ta}
 C {lab_pin.sym} 1260 600 0 0 {name=l51 lab=vbp}
 C {lab_pin.sym} 1300 600 0 1 {name=l52 lab=vdd}
-T {5 units} 1360 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 600 0 0 {name=M12 W=8 L=0.5 nf=1 mult=5 model=pfet_01v8 spiceprefix=X
-ad=1.392 pd=9.948
+T {10 units, 200 uA fast, 90 V/us into Cc} 1360 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 600 0 0 {name=M12 W=8 L=0.5 nf=1 mult=10 model=pfet_01v8 spiceprefix=X
+ad=1.16 pd=8.29
 as=1.392 ps=9.948
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1720 570 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 1720 630 0 1 {name=l54 lab=tb}
 C {lab_pin.sym} 1680 600 0 0 {name=l55 lab=vbp}
 C {lab_pin.sym} 1720 600 0 1 {name=l56 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} -400 900 0 0 {name=M13 W=10 L=0.3 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} -400 900 0 0 {name=M13 W=10 L=0.3 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
 ad=1.45 pd=10.29
-as=2.175 ps=15.43
+as=1.812 ps=12.86
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} -380 870 0 1 {name=l57 lab=ta}
 C {lab_pin.sym} -380 930 0 1 {name=l58 lab=oa}
 C {lab_pin.sym} -420 900 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} -380 900 0 1 {name=l60 lab=vdd}
 T {gate on vss} -320 970 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 20 900 0 0 {name=M14 W=10 L=0.3 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 20 900 0 0 {name=M14 W=10 L=0.3 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
 ad=1.45 pd=10.29
-as=2.175 ps=15.43
+as=1.812 ps=12.86
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 40 870 0 1 {name=l61 lab=tb}
 C {lab_pin.sym} 40 930 0 1 {name=l62 lab=ob}
@@ -204,11 +204,11 @@ C {sky130_fd_pr/res_high_po.sym} 1700 1200 0 0 {name=R3 W=2.85 L=8 model=res_hig
 C {lab_pin.sym} 1700 1170 0 0 {name=l84 lab=ob}
 C {lab_pin.sym} 1700 1230 0 0 {name=l85 lab=zb}
 C {lab_pin.sym} 1680 1200 0 0 {name=l86 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 1500 0 0 {name=C2 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 1500 0 0 {name=C2 model=cap_mim_m3_1 W=33.2 L=33.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} -400 1470 0 0 {name=l87 lab=za}
 C {lab_pin.sym} -400 1530 0 0 {name=l88 lab=outp}
-T {Cc 2 pF, set by kT/C} -320 1570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 20 1500 0 0 {name=C3 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+T {Cc 2.2 pF} -320 1570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 1500 0 0 {name=C3 model=cap_mim_m3_1 W=33.2 L=33.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l89 lab=zb}
 C {lab_pin.sym} 20 1530 0 0 {name=l90 lab=outn}
 T {Slew clamp} -400 1690 0 0 0.4 0.4 {}
