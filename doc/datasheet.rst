@@ -263,30 +263,53 @@ estimate. The opamp term is the differential output noise of .noise in
 stage one's amplify network from 1 kHz to 10 GHz, referred to the input,
 and the S3 and S5 terms are kT/C of the sampling and reset capacitors at
 the corner's capacitor unit. The following table gives the terms at 85 C
-from the CI run of commit 029cf39, on the extracted core.
+from ``signoff sim`` runs of the noise bench on commit 49af4b8, on the
+extracted core.
 
 =========  ======  =========  ==============  ==============  ==========
 Corner     Speed   Opamp      S3 kT/C (uV)    S5 kT/C (uV)    Input (uV)
                    (uV)
 =========  ======  =========  ==============  ==============  ==========
-tt         8 MS/s  218.7      131.1           64.3            263.0
-tt         2 MS/s  222.5      131.1           64.3            266.2
-ss         8 MS/s  219.9      122.8           60.2            258.9
-ss         2 MS/s  223.2      122.8           60.2            261.8
-ff_cold    8 MS/s  219.1      140.6           68.9            269.3
-ff_cold    2 MS/s  223.1      140.6           68.9            272.5
+tt         8 MS/s  242.9      131.1           64.3            283.4
+tt         2 MS/s  248.4      131.1           64.3            288.1
+ss         8 MS/s  243.9      122.8           60.2            279.6
+ss         2 MS/s  248.2      122.8           60.2            283.4
+ff_cold    8 MS/s  242.0      140.6           68.9            288.2
+ff_cold    2 MS/s  246.7      140.6           68.9            292.1
 Limit                                                         200
 =========  ======  =========  ==============  ==============  ==========
 
 The two ss corners differ only in temperature, so at 85 C they give the
 same figures. The input noise is over its 200 uV limit at every corner,
-and the row stays open in section 11.
+and the row stays open in section 11. The opamp term rose from 219 uV to
+243 uV at tt in fast mode when the first stage's cascode branch was doubled
+for slew, which removed the memory and compression of the stage that it
+drives at 1.4 V.
 
-The largest contributors to the opamp term at tt in fast mode, from a
-same CI run, are given in
-the figure below, each with its extracted geometry (width per finger
-in um, length in um and finger count). The two folded-cascode sinks on
-cm_in give over half of the opamp term.
+The largest contributors to the opamp term are given in the following
+table, each pair of devices as the uV at the input of one of them. They
+come from the same runs on the schematic (opamp term 255.4 and 247.4 uV
+at tt, 260.1 and 247.6 uV at ss_hot), since the extraction's device names
+do not say which device is which.
+
+==============================  ======  ======  ======  ======
+Device (one of a pair)          tt      tt      ss_hot  ss_hot
+                                8 MS/s  2 MS/s  8 MS/s  2 MS/s
+==============================  ======  ======  ======  ======
+Folded-cascode sink             135.2   143.8   139.2   147.6
+Output NMOS                     57.6    43.8    59.1    43.2
+Input device                    50.6    42.2    50.2    39.8
+Cascode-branch PMOS source      45.8    46.7    43.5    41.7
+Miller resistor                 36.9    27.6    37.0    27.8
+Summing-node switch S4          34.4    --      37.5    --
+Stage two's sampling switch S3  --      34.4    --      32.7
+==============================  ======  ======  ======  ======
+
+A dash marks a device outside the first twelve entries of that ranking.
+The figure below gives the same kind of ranking from the CI run of commit
+029cf39, before the cascode branch was doubled, with each device's
+extracted geometry (width per finger in um, length in um and finger
+count). The two sinks on cm_in give over half of the opamp term in both.
 
 .. image:: noise.png
    :width: 560
@@ -295,18 +318,17 @@ cm_in give over half of the opamp term.
 ----------
 
 Stage one's core is drawn in Magic by layout/stage_core.tcl and measures
-314 um by 411 um. The MIM array is mirrored common-centroid within a ring of
-dummies, and the opamp's input pair is common-centroid with dummies.
-``signoff run signoff/stage_core.toml`` checks its DRC and LVS and reads
-Cs/Cf and the reference packet per side from the extraction. In the CI run
-of commit 029cf39 it passed DRC with no error and LVS with the netlists
-matched, and the ratio bench read a worst ratio error of 0.0013 % against
-0.02 %. The comparator networks were redrawn after that run as mirror
-images of one another, with every node between vss lines, and the ratio
-bench now also holds each network's C2/C1 to 1/8 within 1 % (0.19 % on
-the redrawn core). The
-extraction merges parallel fingers and stands for every stage's core in
-the converter benches.
+314 um by 413 um. The MIM array is mirrored common-centroid within a ring of
+dummies, and the opamp's input pair is common-centroid with dummies. The
+four comparator networks are mirror images of one another, with every node
+between vss lines. ``signoff run signoff/stage_core.toml`` checks its DRC
+and LVS, reads Cs/Cf and the reference packet per side from the
+extraction, and holds each network's C2/C1 to 1/8 within 1 %. On commit
+49af4b8 it passed DRC with no error and LVS with the per-finger leaf
+netlists matched, the worst capacitor ratio error read 0.0012 % against
+0.02 %, and the networks read 0.19 % against 1 %. The extraction merges
+parallel fingers and stands for every stage's core in the converter
+benches.
 
 .. image:: stage_core.png
    :width: 560

@@ -337,9 +337,10 @@ no part in them, with runs of the noise bench, an operating point and a
 residue deck at tt and separate runs of the sine deck. The plan changed
 for these findings was then reviewed in turn (R23 to R27), and R28 comes
 from converter runs at ss_hot with a slower clock and in narrow mode. R17,
-R19, R22 and R27 are repaired with the model and its benches, and R18 with
-the redrawn comparator networks. R20, R21 and R23 to R26 come with the opamp
-redesign, and R28 is measured now and repaired with it.
+R19, R22 and R27 are repaired with the model and its benches, R18 with
+the redrawn comparator networks, R20 with the leaves written per finger and
+R28 with a faster first stage. R21 is not repaired, and the noise row stays
+open (design failures, items 31 and 32).
 
 .. list-table::
    :header-rows: 1
@@ -396,15 +397,26 @@ redesign, and R28 is measured now and repaired with it.
      - The schematic writes total widths with nf, which ngspice bins
        differently from the drawn per-finger devices.
      - serious
-     - Comes with the opamp redesign: devices written per finger with m.
-     - Not built yet.
+     - Every device of the four drawn leaves is written per finger (nf = 1,
+       mult = fingers), with the drain and source areas and perimeters of
+       its share of the drawn diffusions. The layout script reads mult as
+       the finger count, and the drawing did not change.
+     - One operating point of the noise bench at tt on commit a2648a8: the
+       sink's gm reads 3.6629 mS on the schematic and 3.6607 mS on the
+       extraction (0.06 %). ``signoff run signoff/stage_core.toml`` matches
+       LVS with the per-finger netlists.
    * - R21
      - The opamp's folded-cascode sinks give over half of the opamp noise
        term, and the input noise row is missed at every corner.
      - serious
-     - Comes with the opamp redesign.
+     - Not repaired. Degenerated sinks met the CM loop's range on cmc or
+       cost the opamp margin and the loop DC point, and without the sinks
+       the rest of the opamp still gives 164 uV (design failures, item
+       31). The first stage needs a CM control on a small part of the
+       sink and a quiet slew path before Cc can grow.
      - ``noise`` bench at every corner in both speeds; the row
-       ``input_noise`` stays pending.
+       ``input_noise`` stays pending at 280 to 292 uV (``signoff sim``
+       runs on commit 49af4b8, extracted core).
    * - R22
      - The CI sine runs took 55 to 60 minutes of their 70, because the
        decode made each Newton iteration 38 % dearer.
@@ -419,15 +431,20 @@ redesign, and R28 is measured now and repaired with it.
      - A triode-MOS Miller resistor at about 0.75 V reads 375 kohm to
        1.1 Mohm at ss_cold, 1.4 V.
      - serious
-     - The Miller resistor stays res_high_po, or the compensation goes
-       through the cascode sources. Comes with the opamp redesign.
-     - Not built yet.
+     - The Miller resistor stays res_high_po (8 um, about 1.05 kohm).
+     - ``loop`` bench at the four corners in both speeds on commit
+       49af4b8: opamp margin 57.4 degrees at worst (ff_cold, narrow).
+       A 7 um resistor cost the narrow mode 3 to 6 degrees and a 11 um
+       one the fast mode (design failures, item 32).
    * - R24
      - A fixed sink part beside a small CM-controlled part latches the
        outputs at VDD at ss_cold.
      - serious
-     - The whole sink stays on cmc. Comes with the opamp redesign.
-     - Not built yet.
+     - The whole sink stays on cmc, with 18 fingers against a cmamp
+       diode of four.
+     - ``startup`` bench at the four corners on commit 49af4b8: at most
+       2 cycles (ss_cold, fast), and ``make crossings`` at most 2
+       cycles.
    * - R25
      - The compression at ss_hot alone costs about 0.8 LSB of third
        harmonic, so a faithful model misses 56 dB there.
@@ -448,8 +465,8 @@ redesign, and R28 is measured now and repaired with it.
      - Every stage runs on stage one's bias today. The model fits stage
        two on stage one's residue and gives its dynamics to stages two to
        eight, with each stage's own capacitor draw.
-     - ``model`` bench, ``stage2_*`` figures. A taper comes with the opamp
-       redesign and needs its own characterisation.
+     - ``model`` bench, ``stage2_*`` figures. No taper is built, because
+       every stage keeps stage one's bias.
    * - R27
      - With a quarter to spare, the ss_cold sine run sat at 80 % of its
        limit, and the model rows bring CI near 85 of 90 minutes.
@@ -465,9 +482,13 @@ redesign, and R28 is measured now and repaired with it.
    * - R28
      - The SNDR lost at 1.4 V is a slew loss of the first stage.
      - serious
-     - Comes with the opamp redesign. The model fits memory and
-       compression from a stage transient at the mode's own clock, so it
-       carries the loss.
+     - The cascode branch carries 200 uA per side into 2.2 pF (91 V/us)
+       instead of 100 uA into 2 pF. The model fits memory and compression
+       from a stage transient at the mode's own clock, so it carries what
+       is left.
+       ``make dynamic`` at ss_hot on commit 49af4b8: stage two's
+       compression -0.16 LSB and memory -0.04 LSB at 8 MS/s, against
+       -2.33 and 0.31 LSB on commit e6d78b0.
      - ``sine`` bench ``sndr_db`` and ``model`` bench at every corner.
        The CI run of commit 029cf39 reads 53.0 dB at ss_hot and
        56.0 dB at ss_cold from the transistors, and the model 49.4 to

@@ -550,3 +550,91 @@ three quarters) and reads 0.53 mV on the redrawn core (-0.28 and
 cross-couplings had cancelled part of the gain error, but no run has
 isolated them. At ss_hot the redrawn core reads 0.07 mV, against 0.60 mV
 in the CI run of commit 029cf39.
+
+31. Sink degeneration short of the noise budget
+-----------------------------------------------
+
+The opamp term of the noise row was to come down from 233 uV to 110 uV on
+the schematic (tt, 85 C, fast mode, leaves written per finger, commit
+a2648a8) by degenerating the folded-cascode sinks first, since that costs
+no speed. Its ranking there gives 117 uV for each sink, 58 uV for each
+output NMOS, 49 uV for each input device, 38 uV for each Miller resistor,
+36 uV for each PMOS source of the cascode branch, 34 uV for each output
+PMOS, 34 uV for each of stage two's S3 and stage one's S4, and 30 uV for
+each NMOS cascode. Without the two sinks the ranking still sums to 164 uV,
+so the sinks alone cannot bring the term to its budget. The attempts were
+run with ``signoff sim signoff/adc.toml noise --schematic`` and the loop
+bench at the four corners, with the sizes changed in the generated leaf
+netlists.
+
+- A 570 ohm res_high_po under each sink (0.2 V at 350 uA), 2.65 kohm
+  under cmamp's diode to keep the mirror ratio, and the two vcn resistors
+  lengthened to hold the cascode headroom. cmc rose by the drop, which
+  left cmamp's input device without headroom, so the CM loop ran out of
+  range, and the outputs sat at 16 mV at tt.
+- A 0.1 V drop with the same devices gave 180 uV, but the output CM sat
+  183 mV low at tt in fast mode, with cmc at 0.90 V against a cmamp tail
+  of 1.00 V.
+- Sinks of 28 fingers and cmamp's diode of 6 (twice the width at the same
+  ratio) with a 0.06 V drop kept cmc at 0.77 V and gave 189 uV in fast and
+  186 uV in narrow mode, each sink 58 uV. The loop bench then read an
+  opamp margin of 54.4 degrees at ss_cold in fast mode (58.7 degrees
+  before) and a DC point error of 20.4 mV at ss_hot (9.5 mV before), so
+  two rows failed.
+- The cascode branch at 200 uA per side, for 100 V/us on 2 pF, raised its
+  PMOS sources to 49 to 51 uV each and lowered the folding nodes to 0.18 V
+  in fast mode and 0.10 V in narrow mode, with 244 to 248 uV in all
+  (197 to 199 uV with the 0.06 V drop, the output CM then 140 mV low). With
+  4 pF of Miller capacitance and 400 uA per side the CM loop lost the
+  outputs.
+
+The opamp is kept as it was. The row needs the whole first stage reworked
+rather than its sinks. The CM loop must control a small part of the
+current, so that the sinks can carry a large drop, and the up-slew current
+must come from a path that does not add to the input noise. The Miller
+capacitance can then grow. The row stays pending.
+
+32. Memory and compression of the stage after an opamp at 1.4 V
+----------------------------------------------------------------
+
+At ss_hot the transistor codes carried a one-conversion memory and a
+third-order compression, and the SNDR of the sine bench read 53.0 dB in
+the CI run of commit 029cf39. ``make dynamic`` (commit e6d78b0) located
+it. Stage one, driven by the bench's source, showed neither, while stage
+two, driven by stage one's opamp, read a memory of 0.31 LSB per full scale
+and a compression of -2.33 LSB at full scale at 8 MS/s, and 0.004 and
+-0.03 LSB with a 500 ns clock. The cause is the previous opamp's slew.
+Each phase steps its outputs between gnd1 and VDD/2 plus or minus VDD/4,
+and the first stage drives its Miller capacitor from the 100 uA of the
+cascode branch, about 50 V/us. The fix doubles that branch to 200 uA per
+side, so the PMOS sources, the PMOS cascodes and the NMOS cascodes have
+twice their fingers, and the sinks carry the extra current with 18
+fingers instead of 14. The attempts on the way were these, each on the
+loop bench at the four corners.
+
+- With 2 pF and the 1.05 kohm Miller resistor (8 um) the reset network of
+  stage eight read 48.4 degrees at ss_cold in fast mode on the schematic.
+  A 6 um resistor gave 93 degrees there but 57 degrees in narrow mode at
+  ff_cold, and 11 um gave 9.7 degrees.
+- With a 7 um resistor the extracted core read 51.7 to 54.5 degrees in
+  narrow mode, in stage one's reset network, and the CM loop 47.7 degrees
+  at ff_cold in narrow mode, since the wider sinks load cmc. cmamp's
+  diode, its cascode and its current return then got four fingers
+  instead of three (100 uA), which lifts the cmc pole at the same
+  current density, and the resistor went back to 8 um. The opamp margin
+  at ff_cold in narrow mode was then 54.97 degrees.
+- A Miller capacitor of 2.2 pF instead of 2.0 pF, with 220 uA and 19 sink
+  fingers, met every margin, but the loop bench's DC point moved 25 mV
+  from the transient's at ss_cold in fast mode, because 19 fingers carry
+  5 uA more than the 470 uA that the folding nodes take.
+
+The design kept has 200 uA per side, 18 sink fingers for the 450 uA, a
+four-finger cmamp diode and 2.2 pF. Its slew is 91 V/us, a little under
+the 100 uA per pF that the plan asks for. On commit 49af4b8 with the
+extracted core, stage two's compression at 8 MS/s is -0.16 LSB at ss_hot,
+-0.01 LSB at ss_cold and -0.02 LSB at tt, and its memory is at most
+0.04 LSB. The loop bench reads an opamp margin of 57.4 degrees at worst
+(ff_cold, narrow), a loop gain of 61.5 dB, a CM margin of 57.4 degrees and
+a DC point within 18.1 mV. The cost is noise. The larger sink and source
+currents raise the opamp term from 219 uV to 243 uV at tt in fast mode, so
+the noise row, already missed, reads 280 to 292 uV over the corners.

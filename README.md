@@ -263,13 +263,10 @@ inside the redundancy.
 
 ### 5.3 Crossings
 
-`make crossings` ran on commit ea2adf3 (the threshold and cmsweep runs on
-2e10c4f) with the extracted core, at the crossing corners of the
-specification's ranges in the following table. The loop bench ran again at
-the four crossings on commit 1dbdc49, after the decode change and with the
-bench's decision latches set to the middle decision (doc/failures.rst,
-items 21 and 22); the five loop rows of the second table are from those
-runs, and the other benches were not run again.
+`make crossings` ran on commit 49af4b8 with the extracted core, at the
+crossing corners of the specification's ranges in the following table,
+with the loop bench's decision latches set to the middle decision
+(doc/failures.rst, items 21 and 22).
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -278,33 +275,34 @@ runs, and the other benches were not run again.
 | x_ss_rc_low | ss | 1.4 V | 85 C | low |
 | x_ff_rc_high | ff | 1.6 V | 0 C | high |
 
-The worst figure over both speeds at each corner is given below.
+The worst figure over both speeds at each corner is given below. The
+threshold bench steps 6 mV, and every threshold read within one step of
+its ideal level.
 
 | Figure | Limit | x_ss_cold | x_ff_hot_low | x_ss_rc_low | x_ff_rc_high |
 |---|---|---|---|---|---|
-| Residue error (mV) | 1 | 0.70 | 0.83 | 0.50 | 0.63 |
-| Opamp phase margin (deg) | 55 | 56.5 | 65.1 | **48.0** | 70.2 |
-| Opamp loop gain (dB) | 60 | 70.9 | **58.2** | 64.4 | 62.2 |
-| CM phase margin (deg) | 50 | 58.6 | 65.0 | 55.1 | 65.9 |
-| gnd1 phase margin (deg) | 50 | 52.4 | 58.7 | 52.6 | 56.9 |
-| Loop DC point (mV) | 20 | 12.9 | 14.4 | 9.5 | 8.1 |
-| Input noise at 85 C (uV) | 200 | 233 | 231 | 248 | 222 |
-| Stage thresholds t0, t1 (mV) | 187.5 | +-33.6 | +-39.2 | +-44.8 | +-38.4 |
-| Back-end thresholds (mV) | 187.5 | 0 | 0 | 0 | 0 |
+| Residue error (mV) | 1 | 0.65 | 0.10 | 0.67 | 0.34 |
+| Opamp phase margin (deg) | 55 | 57.4 | 62.7 | **47.9** | 63.6 |
+| Opamp loop gain (dB) | 60 | 70.9 | **58.7** | 64.6 | 62.9 |
+| CM phase margin (deg) | 50 | 60.1 | 62.3 | 55.9 | 65.2 |
+| gnd1 phase margin (deg) | 50 | 52.2 | 58.5 | 52.3 | 56.7 |
+| Loop DC point (mV) | 20 | 18.0 | 15.1 | 10.4 | 7.5 |
+| Input noise at 85 C (uV) | 200 | 297 | 282 | 313 | 274 |
+| Stage and back-end threshold error (mV) | 187.5 | 0 | 0 | 0 | 0 |
 | Start-up (cycles) | 8 | 2 | 1 | 1 | 1 |
-| cmamp tail Vds (V) | | 0.193 | 0.429 | 0.319 | 0.451 |
+| cmamp tail Vds (V) | | 0.235 | 0.480 | 0.366 | 0.497 |
 
 The opamp margin at x_ss_rc_low is missed in narrow mode, in stage one's
-reset network (52.2 deg before the decode change), and the opamp loop gain
-at x_ff_hot_low in narrow mode (61.8 dB before, when the bench's decode
-held no decision); both cases are listed in signoff/pending. The noise row
-is missed at every corner, as in CI. Every other figure is met, and the cmsweep
-bench finds one zero of the restoring current in each wiring at every
-crossing.
+reset network (48.0 deg on commit 029cf39), and the opamp loop gain at
+x_ff_hot_low in narrow mode (58.2 dB before). Both stay listed in
+signoff/pending after the attempts of doc/failures.rst, items 14, 19 and
+32. The noise row is missed at every corner, as in CI. Every other figure
+is met, and the cmsweep bench finds one zero of the restoring current in
+each wiring at every crossing.
 
 ### 5.4 Settling and phase delays
 
-`make settling` ran on commit aec1720 with the extracted core. It runs the
+`make settling` ran on commit 49af4b8 with the extracted core. It runs the
 residue bench at 8 MS/s and with a 500 ns clock, and prints the larger
 change of the errors at plus and minus three quarters between the two,
 which is the settling part of the residue error. The residue bench also
@@ -313,13 +311,13 @@ B after Ba).
 
 | Corner | Residue error, 8 MS/s (mV) | Residue error, 500 ns clock (mV) | Settling part (mV) | Delay A (ns) | Delay B (ns) |
 |---|---|---|---|---|---|
-| ss_hot | 0.034 | 0.440 | 0.474 | 7.74 | 7.79 |
-| ss_cold | 0.517 | 0.671 | 0.154 | 7.78 | 7.77 |
-| ff_cold | 0.489 | 0.480 | 0.023 | 4.29 | 4.26 |
+| ss_hot | 0.124 | 0.500 | 0.375 | 7.78 | 7.79 |
+| ss_cold | 0.501 | 0.548 | 0.047 | 7.72 | 7.79 |
+| ff_cold | 0.671 | 0.675 | 0.004 | 4.32 | 4.32 |
 
-At ss_hot the settling part is 0.47 mV, over the 0.25 mV that the settling
-budget allows, and it cancels most of the static part, so the residue row
-is met with the errors of both signs.
+At ss_hot the settling part is 0.38 mV (0.47 mV on commit aec1720), over
+the 0.25 mV that the settling budget allows, and it cancels most of the
+static part, so the residue row is met with the errors of both signs.
 
 ### 5.5 Dynamic error at ss_hot
 
@@ -337,36 +335,38 @@ run takes under a minute, and `make -j2 dynamic` runs both clocks side by
 side.
 
 The following table gives the figures at ss_hot (ss, 1.4 V, 85 C), measured
-on commit e6d78b0 with the extracted core.
+on commit 49af4b8 with the extracted core, after the cascode branch of the
+opamp's first stage was doubled (doc/failures.rst, item 32). The last
+column is the 8 MS/s figure on commit e6d78b0, before that change.
 
-| Stage | Figure | 8 MS/s | 500 ns clock, static | Dynamic part |
-|---|---|---|---|---|
-| 1 | Memory (LSB per full scale) | -0.002 | -0.002 | 0.001 |
-| 1 | Compression at full scale (LSB) | -0.042 | -0.030 | -0.012 |
-| 1 | Fit residual, rms (LSB) | 0.010 | 0.007 | 0.003 |
-| 1 | Gain error (%) | -0.045 | -0.013 | -0.032 |
-| 2 | Memory (LSB per full scale) | 0.311 | 0.004 | 0.306 |
-| 2 | Compression at full scale (LSB) | -2.325 | -0.033 | -2.292 |
-| 2 | Fit residual, rms (LSB) | 0.064 | 0.013 | 0.050 |
-| 2 | Gain error (%) | -0.896 | -0.296 | -0.600 |
+| Stage | Figure | 8 MS/s | 500 ns clock, static | Dynamic part | 8 MS/s on e6d78b0 |
+|---|---|---|---|---|---|
+| 1 | Memory (LSB per full scale) | 0.003 | -0.003 | 0.006 | -0.002 |
+| 1 | Compression at full scale (LSB) | -0.072 | -0.039 | -0.032 | -0.042 |
+| 1 | Fit residual, rms (LSB) | 0.019 | 0.008 | 0.011 | 0.010 |
+| 1 | Gain error (%) | 0.040 | 0.045 | -0.005 | -0.045 |
+| 2 | Memory (LSB per full scale) | -0.037 | -0.006 | -0.031 | 0.311 |
+| 2 | Compression at full scale (LSB) | -0.156 | -0.011 | -0.145 | -2.325 |
+| 2 | Fit residual, rms (LSB) | 0.041 | 0.010 | 0.031 | 0.064 |
+| 2 | Gain error (%) | -0.444 | -0.239 | -0.205 | -0.896 |
 
 Stage one, driven by the bench's source, shows neither memory nor
-compression at either clock. Stage two, driven by an opamp that resets
-onto gnd1 and steps up to 0.85 V per side, carries 2.3 LSB of compression
-and 0.31 LSB of memory at 8 MS/s, and both are gone with the 500 ns clock.
-These are the stage-two dynamics that the model gives to stages two to
-eight (Design failures, item 25). The converter's codes at ss_hot carry
-about 2 LSB of memory and 4.5 LSB of compression, and how the stage
-figures add up to those was not traced.
+compression at either clock. Stage two is driven by an opamp that resets
+onto gnd1 and steps up to 0.85 V per side. With 100 uA per side in the
+first stage's cascode branch it carried 2.3 LSB of compression and
+0.31 LSB of memory at 8 MS/s, and with 200 uA it carries 0.16 and
+0.04 LSB. These are the stage-two dynamics that the model gives to stages
+two to eight (doc/failures.rst, item 25).
 
-Stage two's figures at the three corners run, all on commit e6d78b0, are
-given below. Stage one stays within 0.05 LSB at every one of them.
+Stage two's figures at the three corners run are given below, on commit
+49af4b8 and, in parentheses, on commit e6d78b0. Stage one stays within
+0.08 LSB at every one of them.
 
 | Corner | Memory, 8 MS/s (LSB) | Memory, 500 ns (LSB) | Compression, 8 MS/s (LSB) | Compression, 500 ns (LSB) | Fit residual, 8 MS/s (LSB) |
 |---|---|---|---|---|---|
-| ss_hot | 0.311 | 0.004 | -2.325 | -0.033 | 0.064 |
-| ss_cold | 0.240 | 0.002 | -2.402 | 0.060 | 0.067 |
-| tt | 0.047 | 0.005 | -0.829 | -0.008 | 0.048 |
+| ss_hot | -0.037 (0.311) | -0.006 (0.004) | -0.156 (-2.325) | -0.011 (-0.033) | 0.041 (0.064) |
+| ss_cold | -0.044 (0.240) | -0.007 (0.002) | -0.009 (-2.402) | 0.074 (0.060) | 0.054 (0.067) |
+| tt | -0.011 (0.047) | -0.006 (0.005) | -0.016 (-0.829) | 0.017 (-0.008) | 0.013 (0.048) |
 
 ### 5.6 Drawn core
 
@@ -381,10 +381,17 @@ by net, with its wiring to the threshold line and to its input, for the
 row `comparator_networks` (1/8 within 1 %). The four networks are mirror
 images of one another, and each node runs between vss lines and tracks.
 C2 is drawn 2.42 um square beside 2.4 um units to make up for the wiring
-that stays on C1. The stage thresholds of sections 5.2 and 5.3 were read
-before the networks were redrawn. After it the threshold bench at tt read
+that stays on C1. The stage thresholds of section 5.2 were read before
+the networks were redrawn, and those of section 5.3 after. After it the threshold bench at tt read
 t0 at -VDD/8 and t1 6 mV nearer zero than +VDD/8, at its 6 mV step, where
 both had read 42 mV nearer zero.
+
+Every device of the four drawn leaves is written per finger (nf = 1 and
+mult the finger count), with the areas of its share of the drawn
+diffusions, so that the schematic and the extraction take the same model
+bins. At one operating point of the noise bench at tt on commit a2648a8
+the sink's gm read 3.6629 mS on the schematic and 3.6607 mS on the
+extraction.
 
 ### 5.7 Model
 
