@@ -132,7 +132,7 @@ them.
 The sine bench converts 128 samples of a -1 dBFS sine at 61/128 of the
 sample rate with the whole converter on transistors, corrects them in the
 RTL of ``adc_correct``, and fits a sine of the known frequency to the codes.
-The following table gives its figures from the CI run of commit 029cf39,
+The following table gives its figures from the CI run of commit 206b0e9,
 on the extracted core. The code error is the rms difference between each
 code and the voltage held on stage one's Cs when S3 opens, and the model
 error is the rms difference from the model's codes for the same held
@@ -143,22 +143,21 @@ Corner     SNDR (dB)  Code error      Against the         Model error      Stage
                       (LSB rms)       applied sine        (LSB rms)        CM error (mV)
                                       (LSB rms)
 =========  =========  ==============  ==================  ===============  ==============
-tt         59.07      0.62            0.52                0.58             3.2
-ss_hot     53.00      1.39            1.30                0.81             5.6
-ss_cold    56.03      0.99            0.85                0.77             6.8
-ff_cold    59.79      0.51            0.41                0.57             4.6
+tt         60.50      0.52            0.37                0.58             4.2
+ss_hot     58.92      0.83            0.52                0.83             4.1
+ss_cold    60.75      0.64            0.35                0.69             11.5
+ff_cold    60.94      0.50            0.37                0.55             5.6
 Limit      56         2 (tt), 3       3                   1                100
 =========  =========  ==============  ==================  ===============  ==============
 
-SNDR is short of 56 dB at ss_hot, at 1.4 V and 85 C, and the row stays
-open in section 11. ss_cold, also at 1.4 V, meets it by 0.03 dB.
-
-The loss at 1.4 V is dynamic: each amplify phase steps the opamp outputs
-from gnd1 to VDD/2 plus or minus VDD/4, and the first stage slews on its
-cascode branch. At ss_hot the codes carry a memory of the previous input
-and a third-order compression of the residue, which the model fits from a
-stage transient at the same clock. The figure below shows the code error
-against the held input at tt and ss_hot, from the same CI run.
+SNDR meets 56 dB at every corner, by 2.9 dB at ss_hot. Each amplify phase
+steps the opamp outputs from gnd1 to VDD/2 plus or minus VDD/4, and the
+first stage drives its 2.2 pF Miller capacitors from 200 uA per side. With
+100 uA into 2 pF (CI run of commit 029cf39) the codes at ss_hot carried a
+memory of the previous input and a third-order compression of the residue,
+and read 53.0 dB. The model fits what is left of both from a stage
+transient at the same clock. The figure below shows the code error against
+the held input at tt and ss_hot, from the CI run of commit 206b0e9.
 
 .. image:: sine_codes.png
    :width: 560
@@ -173,23 +172,23 @@ rises once the comparators have decided and the reference pair is
 steered. trk rises about 0.8 ns after the amplify phase of stage one, so
 that the comparator networks have left reset before the input moves. The
 following table gives the residue bench's figures in fast mode from the CI
-run of commit 029cf39.
+run of commit 206b0e9.
 
 ============================================  ======  ======  =======  =======
 Figure                                        tt      ss_hot  ss_cold  ff_cold
 ============================================  ======  ======  =======  =======
-Delayed phase A after Aa (ns)                 5.68    7.76    7.73     4.31
-Delayed phase B after Ba (ns)                 5.65    7.78    7.74     4.29
-Comparator reset to trk (ns, at least 0.5)    0.93    1.23    1.54     0.68
-Residue error at 3/4 full scale (mV)          0.45    0.60    0.33     0.55
-Residue error at 0.9 full scale (mV)          0.52    0.73    0.31     0.65
+Delayed phase A after Aa (ns)                 5.66    7.78    7.73     4.32
+Delayed phase B after Ba (ns)                 5.69    7.79    7.79     4.32
+Comparator reset to trk (ns, at least 0.5)    0.95    1.30    1.60     0.71
+Residue error at 3/4 full scale (mV)          0.56    0.12    0.50     0.67
+Residue error at 0.9 full scale (mV)          0.57    0.11    0.66     0.68
 ============================================  ======  ======  =======  =======
 
 ``adc_correct`` captures odd stages and the back end on the rising clock
 edge and even stages on the falling edge, and its code is valid 5 rising
 edges after the falling edge at which stage one sampled. Its OpenROAD run
 for sky130_fd_sc_hd at a 125 ns period with a 5 % derate gave the slacks
-in the following table (CI run of commit 029cf39), with no routing
+in the following table (CI run of commit 206b0e9), with no routing
 violation.
 
 =============================  ==========
@@ -239,8 +238,9 @@ the ``ibias`` pin.
 ``make linearity`` characterises the model at tt without mismatch, runs it
 on a ramp 2 % beyond both ends of full scale over 65536 conversions with
 its noise on, and takes DNL and INL from the code histogram. On the
-circuits of commit 029cf39 it read a largest DNL of 0.71 LSB and a largest
-INL of 1.78 LSB, with no missing code. The figure below shows both against
+circuits of commit 206b0e9 it read a largest DNL of 0.40 LSB and a largest
+INL of 0.68 LSB, with no missing code (0.71 and 1.78 LSB on commit
+029cf39, before the first stage's cascode branch was doubled). The figure below shows both against
 the code.
 
 .. image:: linearity.png
@@ -306,10 +306,10 @@ Stage two's sampling switch S3  --      34.4    --      32.7
 ==============================  ======  ======  ======  ======
 
 A dash marks a device outside the first twelve entries of that ranking.
-The figure below gives the same kind of ranking from the CI run of commit
-029cf39, before the cascode branch was doubled, with each device's
-extracted geometry (width per finger in um, length in um and finger
-count). The two sinks on cm_in give over half of the opamp term in both.
+The figure below gives the ranking at tt in fast mode from the CI run of
+commit 206b0e9, on the extracted core, with each device's extracted
+geometry (width per finger in um, length in um and finger count). The two
+sinks on cm_in give over half of the opamp term.
 
 .. image:: noise.png
    :width: 560
@@ -336,8 +336,9 @@ benches.
 11. Figures not met
 -------------------
 
-The following figures are not met in the CI run of commit 029cf39. Each
-stays listed in signoff/pending with its figure.
+The following figures are not met in the CI run of commit 206b0e9, or in
+``make crossings`` on the same circuits. Each stays listed in
+signoff/pending with its figure.
 
 .. list-table::
    :header-rows: 1
@@ -347,23 +348,20 @@ stays listed in signoff/pending with its figure.
      - Worst figure
      - Reason
    * - Input-referred noise (200 uV)
-     - 272.5 uV at ff_cold, 2 MS/s
-     - The opamp's folded-cascode sinks give over half of the opamp term, and the first stage is redesigned for it.
-   * - Transistor SNDR (own row, 56 dB)
-     - 53.0 dB at ss_hot
-     - The first stage slews in each amplify phase at 1.4 V, which leaves a memory of the previous input and a compression of the residue.
+     - 292.1 uV at ff_cold, 2 MS/s
+     - The opamp's folded-cascode sinks give over half of the opamp term, and the rest of the opamp alone gives about 164 uV. Degenerating the sinks ran into the CM loop's range, and the first stage needs reworking as a whole (design failures, items 31 and 32).
    * - Model SNDR at 8 MS/s (56 dB)
-     - 49.4 dB at ss_hot, mismatch sample 1; no figure at ff_cold, sample 1
-     - The model carries the same slew loss as the transistor codes. The run at ff_cold sample 1 stops on its degenerate narrow-mode fit.
+     - No figure at ff_cold, sample 1; 56.4 dB at worst elsewhere
+     - The run at ff_cold sample 1 stops on its degenerate narrow-mode fit.
    * - Model SNDR at 2 MS/s (56 dB)
-     - 17.6 dB at tt, mismatch sample 1; no figure at ff_cold, sample 1
+     - 18.1 dB at tt, mismatch sample 1; no figure at ff_cold, sample 1
      - On some mismatch draws a stage does not follow in narrow mode, the common-mode failure of design failures item 28, whose cause is not found.
    * - Model SNDR at 12 MS/s (stretch, 58 dB)
-     - 32.0 dB at ss_hot
+     - 44.2 dB at ss_hot
      - Stage two does not settle at a 12 MHz clock. The row is a stretch goal and gates nothing.
    * - Opamp phase margin at the crossings (55 deg)
-     - 48.0 deg at x_ss_rc_low, 2 MS/s
+     - 47.9 deg at x_ss_rc_low, 2 MS/s
      - One Miller resistor does not suit both speeds.
    * - Opamp loop gain at the crossings (60 dB)
-     - 58.2 dB at x_ff_hot_low, 2 MS/s
+     - 58.7 dB at x_ff_hot_low, 2 MS/s
      - The amplify network carries one reference pair on its summing node, which lowers the loop gain at the fast, hot, low-supply crossing.

@@ -47,63 +47,61 @@ over the four corners, in both speeds and over the mismatch samples where a
 row asks for them.
 
 The extracted column comes from the CI run of `.ci/run` on a clean clone of
-commit 029cf39. The schematic column comes from `signoff sim
---schematic` runs of the residue, loop and noise benches on commit aec1720,
-before the decode change of doc/failures.rst, item 21, which moved the loop
-and noise figures (item 22). They were not run again on the schematic. The
-whole-converter benches and the model were not run on the schematic, so
-their schematic cells are empty. The four leaves carry no wire-load
-capacitors since the core was drawn, so the schematic figures are without
-wiring. The model rows take their parameters from the extracted core, and
-the logic and flow rows have no corner.
+commit 206b0e9, whose circuits are those of commit 49af4b8. The schematic
+column comes from `signoff sim --schematic` runs of the residue, loop and
+noise benches on the same circuits, with the leaves written per finger as
+drawn. The whole-converter benches and the model were not run on the
+schematic, so their schematic cells are empty. The four leaves carry no
+wire-load capacitors since the core was drawn, so the schematic figures
+are without wiring. The model rows take their parameters from the
+extracted core, and the logic and flow rows have no corner.
 
 | Row | Limit | Schematic | Extracted core | Status |
 |---|---|---|---|---|
-| Stage-one residue error at 3/4 full scale | at most 1 mV | 0.21 mV, ff_cold | 0.60 mV, ss_hot | met |
-| Input-referred noise, .noise and kT/C estimate, 85 C | at most 200 uV | 253 uV, ff_cold fast | 272 uV, ff_cold narrow | missed, pending |
-| Opamp phase margin, worst of four networks | at least 55 deg | 57.6 deg, ss_cold fast | 59.4 deg, tt narrow | met |
-| Opamp DC loop gain, amplify networks | at least 60 dB | 65.6 dB, ff_cold narrow | 60.8 dB, ff_cold narrow | met |
-| Common-mode loop phase margin | at least 50 deg | 67.4 deg, ff_cold narrow | 59.1 deg, ff_cold narrow | met |
-| gnd1 buffer loop phase margin | at least 50 deg | 52.6 deg, ss_cold narrow | 53.4 deg, ss_cold narrow | met |
-| Loop bench DC point against the transient (own row) | at most 20 mV | 16.4 mV, ss_cold fast | 13.0 mV, ss_cold fast | met |
+| Stage-one residue error at 3/4 full scale | at most 1 mV | SCH_RES | 0.67 mV, ff_cold | met |
+| Input-referred noise, .noise and kT/C estimate, 85 C | at most 200 uV | SCH_NOISE | 292 uV, ff_cold narrow | missed, pending |
+| Opamp phase margin, worst of four networks | at least 55 deg | SCH_PM | 57.4 deg, ff_cold narrow | met |
+| Opamp DC loop gain, amplify networks | at least 60 dB | SCH_GAIN | 61.5 dB, ff_cold narrow | met |
+| Common-mode loop phase margin | at least 50 deg | SCH_CM | 57.4 deg, ff_cold narrow | met |
+| gnd1 buffer loop phase margin | at least 50 deg | SCH_G1 | 53.2 deg, ss_cold narrow | met |
+| Loop bench DC point against the transient (own row) | at most 20 mV | SCH_DC | 18.1 mV, ss_cold fast | met |
 | Start-up, cycles to every stage CM within 100 mV | at most 8 | | 2, ss_cold fast | met |
-| Sine error at typical, 128 conversions | at most 2 LSB rms | | 0.62 LSB, tt | met |
-| Sine error at every corner | at most 3 LSB rms | | 1.39 LSB, ss_hot | met |
-| Codes against the applied sine, one delay fitted (own row) | at most 3 LSB rms | | 1.30 LSB, ss_hot | met |
-| Transistor SNDR of the 128 codes, sine fit (own row) | at least 56 dB | | 53.0 dB, ss_hot | missed, pending |
-| Stage-eight output CM from VDD/2 | at most 100 mV | | 6.8 mV, ss_cold | met |
-| Narrow-mode conversion, 8 codes at 2 MS/s (own row) | at most 3 LSB rms | | 0.43 LSB, ff_cold | met |
-| Power at 8 MS/s | at most 26 mW | | 18.5 mW, tt | met |
-| Power at 2 MS/s | at most 7 mW | | 4.78 mW, tt | met |
-| Model codes against transistor codes, rms | at most 1 LSB | | 0.81 LSB, ss_hot | met |
-| Model SNDR at 8 MS/s, six mismatch samples | at least 56 dB | | 49.4 dB, ss_hot sample 1; none at ff_cold sample 1 | missed, pending |
-| Model SNDR at 2 MS/s, six mismatch samples | at least 56 dB | | 17.6 dB, tt sample 1; none at ff_cold sample 1 | missed, pending |
-| Model SNDR at 12 MS/s (stretch) | at least 58 dB | | 32.0 dB, ss_hot | missed, gates nothing |
+| Sine error at typical, 128 conversions | at most 2 LSB rms | | 0.52 LSB, tt | met |
+| Sine error at every corner | at most 3 LSB rms | | 0.83 LSB, ss_hot | met |
+| Codes against the applied sine, one delay fitted (own row) | at most 3 LSB rms | | 0.52 LSB, ss_hot | met |
+| Transistor SNDR of the 128 codes, sine fit (own row) | at least 56 dB | | 58.9 dB, ss_hot | met |
+| Stage-eight output CM from VDD/2 | at most 100 mV | | 11.5 mV, ss_cold | met |
+| Narrow-mode conversion, 8 codes at 2 MS/s (own row) | at most 3 LSB rms | | 0.47 LSB, ff_cold | met |
+| Power at 8 MS/s | at most 26 mW | | 20.9 mW, tt | met |
+| Power at 2 MS/s | at most 7 mW | | 5.43 mW, tt | met |
+| Model codes against transistor codes, rms | at most 1 LSB | | 0.83 LSB, ss_hot | met |
+| Model SNDR at 8 MS/s, six mismatch samples | at least 56 dB | | 56.4 dB, ss_hot sample 6; none at ff_cold sample 1 | missed, pending |
+| Model SNDR at 2 MS/s, six mismatch samples | at least 56 dB | | 18.1 dB, tt sample 1; none at ff_cold sample 1 | missed, pending |
+| Model SNDR at 12 MS/s (stretch) | at least 58 dB | | 44.2 dB, ss_hot | missed, gates nothing |
 | Logic bench failures, conversions checked | 0, at least 4096 | | 0 of 8704 | met |
 | Reset test, unknown output bits | 0 | | 0 | met |
 | Flow routing violations, worst slack | 0, at least 0 ns | | 0, 0.116 ns (fast hold) | met |
 | Flow derate, clock period | at least 5 %, at most 125 ns | | 5 %, 125 ns | met |
 
 The sine rows read the voltage held on stage one's Cs at the crossing of
-S3's gate, when S3 opens (doc/failures.rst, item 23). With it the code
-error reads 0.62 LSB rms at tt, 1.39 at ss_hot, 0.99 at ss_cold and 0.51
-at ff_cold, against 1.63, 1.97, 1.79 and 1.64 LSB with the reading 1 ns
-later on commit 1dbdc49. The transistor SNDR of the 128 codes is 59.1 dB at
-tt, 56.0 dB at ss_cold and 59.8 dB at ff_cold, but 53.0 dB at ss_hot,
-short of the 56 dB that the model is held to. The loss at 1.4 V is
-dynamic (doc/design_review.rst, R28), and the opamp is to be redesigned for
-it. The model agrees with the transistor codes within 0.57 to 0.81 LSB rms
-at every corner. On some mismatch draws the stages fail in narrow mode
-(doc/failures.rst, item 28): in this run stage two's narrow-mode transient
-did not follow at tt sample 1 (17.6 dB), carried a large memory and
-compression at ss_hot sample 1 (38.8 dB), and gave a degenerate fit at
-ff_cold sample 1, whose run therefore printed no figure. The lean
-stage_logic changed the number of devices in every stage, so the later
-stages draw their mismatch anew, and the failing samples moved from
-ff_cold samples 1 and 2. Under mismatch the narrow-mode codes also carry
-an offset of 5.5 to 8.2 LSB at tt, which no row judges (doc/failures.rst,
-item 28). The narrow sine row runs without mismatch and does
-not see the failure, but the model row does.
+S3's gate, when S3 opens (doc/failures.rst, item 23). The code error reads
+0.52 LSB rms at tt, 0.83 at ss_hot, 0.64 at ss_cold and 0.50 at ff_cold.
+The transistor SNDR of the 128 codes is 60.5 dB at tt, 58.9 dB at ss_hot,
+60.8 dB at ss_cold and 60.9 dB at ff_cold, where the CI run of commit
+029cf39 read 59.1, 53.0, 56.0 and 59.8 dB. The loss at 1.4 V was the slew
+of the opamp that drives the next stage, and the first stage's cascode
+branch now carries 200 uA per side instead of 100 uA (doc/failures.rst,
+item 32). That raised the noise row from 259 to 272 uV to 280 to 292 uV,
+and the row stays open (items 31 and 32). The model agrees with the
+transistor codes within 0.55 to 0.83 LSB rms at every corner. At 8 MS/s
+the model reads 56.4 to 59.0 dB over the corners and mismatch samples, but
+the run of ff_cold sample 1 stops on a degenerate narrow-mode fit and gives
+no figure, so both model rows stay open. On that draw, and at tt and
+ss_hot sample 1 (18.1 and 31.7 dB), a stage does not follow in narrow mode
+(doc/failures.rst, item 28). Under mismatch the narrow-mode codes also
+carried an offset of 5.5 to 8.2 LSB at tt on commit 029cf39, which no row
+judges. The narrow sine row runs without mismatch and does not see the
+failure, but the model rows do.
 
 ## 3. Ports
 
@@ -174,30 +172,33 @@ so they are close to CPU minutes on a loaded machine.
 
 | Bench | Circuit | Runs | Minutes at tt | Longest, corner | Limit |
 |---|---|---|---|---|---|
-| residue | stage one and two, clock generator, bias, driver, 13 cycles | 4 | 0.5 | 0.5, ff_cold | 20 |
-| loop | four opened stage networks with their loads, .op and five .ac | 8 | 3.3 fast, 3.1 narrow | 4.2, ss_cold fast | 30 |
+| residue | stage one and two, clock generator, bias, driver, 13 cycles | 4 | 0.5 | 0.5 | 20 |
+| loop | four opened stage networks with their loads, .op and five .ac | 8 | 3.0 fast, 3.4 narrow | 3.5, ss_cold narrow | 30 |
 | noise | stage one in amplification, .op, .ac and .noise | 8 | 0.1 | 0.1 | 10 |
-| startup | whole converter, supply ramp and held-output start | 8 | 4.9 fast, 4.3 narrow | 4.9, tt fast | 8 |
-| power | whole converter, 12 cycles | 2 | 4.7 fast, 5.0 narrow | tt only | 8 |
-| sine | whole converter, 138 cycles, adc_correct in Icarus, model characterised beside it | 4 | 44.3 | 50.4, ss_cold | 76 |
-| narrow_sine | whole converter at 2 MS/s, 18 cycles, then adc_correct | 4 | 11.7 | 11.9, ff_cold | 18 |
-| model | block characterisation, then 4096 model conversions in Icarus | 28 | 1.1 to 1.6 | 1.8, ss_cold sample 3 | 5 |
+| startup | whole converter, supply ramp and held-output start | 8 | 5.2 fast, 4.2 narrow | 5.2, tt and ff_cold fast | 8 |
+| power | whole converter, 12 cycles | 2 | 6.3 fast, 7.0 narrow | tt only | 11 |
+| sine | whole converter, 138 cycles, adc_correct in Icarus, model characterised beside it | 4 | 56.1 | 63.9, ss_cold | 96 |
+| narrow_sine | whole converter at 2 MS/s, 18 cycles, then adc_correct | 4 | 15.3 | 15.6, ss_hot | 24 |
+| model | block characterisation, then 4096 model conversions in Icarus | 28 | 1.2 to 2.0 | 2.1, ss_cold sample 6 | 5 |
 | logic, reset, flow | adc_correct in Icarus and through OpenROAD | 3 | under 0.1, under 0.1, 1.2 | | 2, 1, 5 |
 | cmsweep | opamp and cmamp, DC sweep (make cmsweep only) | 0 | under 1 | | 5 |
 | power_blocks | whole converter by block, 12 cycles (make power-blocks only) | 0 | | | 15 |
 
-These times come from the CI run of commit 029cf39, which took 74 minutes
-in all and passed: SIGNOFF OPEN for signoff/adc.toml, with every failure on
-the pending list, and SIGNOFF PASS for signoff/stage_core.toml. signoff runs
-eight simulations at a time; the four sine runs started about eight
-minutes in and set the length of the run, and the planted faults then took
-15 minutes. The decode change of doc/failures.rst, item 21, had added 46
-transistors to each stage_logic and made each Newton iteration of the
-converter about 38 % dearer, and the CI run of commit 1a60e50 took 97
-minutes. stage_logic now holds the same function in 102 transistors
-against 130 (doc/failures.rst, item 29), and the sine runs took 44 to 50
-minutes against 60 to 66.5. The 30-minute aim of the specification is not
-met. The converter runs simulate
+These times come from the CI run of commit 206b0e9, which took 90.5
+minutes in all and passed: SIGNOFF OPEN for signoff/adc.toml, with every
+failure on the pending list, and SIGNOFF PASS for signoff/stage_core.toml.
+signoff runs eight simulations at a time. The four sine runs started about
+nine minutes in and set the length of the run, and the planted faults then
+took 18 minutes. The same circuits in the CI run of commit 029cf39 took
+44 to 50 minutes a sine run and 74 minutes in all, and the CI run of
+commit 38dad63 51 to 61 and 87 minutes, so the machine's speed varies by a
+quarter between runs. In the run of commit 206b0e9 the sine, narrow sine
+and power runs came within 20 % of their limits, which are now half again
+those times. The whole run reached its 90-minute budget. The decode change of
+doc/failures.rst, item 21, had made each Newton iteration about 38 %
+dearer, and stage_logic now holds the same function in 102 transistors
+against 130 (doc/failures.rst, item 29). The 30-minute aim of the
+specification is not met. The converter runs simulate
 the extraction with each group of parallel fingers merged into one device,
 which cut their time by about a third (doc/failures.rst, item 17).
 
