@@ -247,10 +247,10 @@ the code.
    :width: 560
 
 The model's spectra of a -1 dBFS sine in bin 2047 of 4096 at 8 and 2 MS/s,
-mismatch sample 2 at tt, are shown below. They read an SNDR of 57.4 dB and
-58.5 dB (``signoff sim`` run of the model bench on the circuits of commit
-029cf39). Sample 1 at tt is one of the draws on which a stage fails in
-narrow mode (section 11) and reads 49.5 and 17.6 dB. Every plot of this datasheet is drawn by ``make plots``.
+mismatch sample 2 at tt, are shown below. They read an SNDR of 58.5 dB and
+58.6 dB (``signoff sim`` run of the model bench on the circuits of commit
+206b0e9). Sample 1 at tt is one of the draws on which a stage fails in
+narrow mode (section 11) and reads 57.9 and 18.1 dB. Every plot of this datasheet is drawn by ``make plots``.
 
 .. image:: model_spectrum.png
    :width: 560

@@ -53,18 +53,23 @@ noise benches on the same circuits, with the leaves written per finger as
 drawn. The whole-converter benches and the model were not run on the
 schematic, so their schematic cells are empty. The four leaves carry no
 wire-load capacitors since the core was drawn, so the schematic figures
-are without wiring. The model rows take their parameters from the
-extracted core, and the logic and flow rows have no corner.
+are without wiring. The schematic residue run at ff_cold hit its 20-minute
+limit on a machine loaded with other runs and gave no figure. On the
+schematic the opamp margin of stage eight's
+reset network reads 48.4 deg at ss_cold in fast mode, where the extracted
+core reads 60.4 deg. The row is held on the extracted core, and the
+schematic miss is not repaired. The model rows take their parameters from
+the extracted core, and the logic and flow rows have no corner.
 
 | Row | Limit | Schematic | Extracted core | Status |
 |---|---|---|---|---|
-| Stage-one residue error at 3/4 full scale | at most 1 mV | SCH_RES | 0.67 mV, ff_cold | met |
-| Input-referred noise, .noise and kT/C estimate, 85 C | at most 200 uV | SCH_NOISE | 292 uV, ff_cold narrow | missed, pending |
-| Opamp phase margin, worst of four networks | at least 55 deg | SCH_PM | 57.4 deg, ff_cold narrow | met |
-| Opamp DC loop gain, amplify networks | at least 60 dB | SCH_GAIN | 61.5 dB, ff_cold narrow | met |
-| Common-mode loop phase margin | at least 50 deg | SCH_CM | 57.4 deg, ff_cold narrow | met |
-| gnd1 buffer loop phase margin | at least 50 deg | SCH_G1 | 53.2 deg, ss_cold narrow | met |
-| Loop bench DC point against the transient (own row) | at most 20 mV | SCH_DC | 18.1 mV, ss_cold fast | met |
+| Stage-one residue error at 3/4 full scale | at most 1 mV | 0.29 mV, ss_hot; ff_cold not measured | 0.67 mV, ff_cold | met |
+| Input-referred noise, .noise and kT/C estimate, 85 C | at most 200 uV | 297 uV, ff_cold fast | 292 uV, ff_cold narrow | missed, pending |
+| Opamp phase margin, worst of four networks | at least 55 deg | **48.4 deg, ss_cold fast** | 57.4 deg, ff_cold narrow | met |
+| Opamp DC loop gain, amplify networks | at least 60 dB | 62.4 dB, ff_cold narrow | 61.5 dB, ff_cold narrow | met |
+| Common-mode loop phase margin | at least 50 deg | 66.0 deg, ff_cold narrow | 57.4 deg, ff_cold narrow | met |
+| gnd1 buffer loop phase margin | at least 50 deg | 52.3 deg, ss_cold narrow | 53.2 deg, ss_cold narrow | met |
+| Loop bench DC point against the transient (own row) | at most 20 mV | 18.4 mV, ss_cold fast | 18.1 mV, ss_cold fast | met |
 | Start-up, cycles to every stage CM within 100 mV | at most 8 | | 2, ss_cold fast | met |
 | Sine error at typical, 128 conversions | at most 2 LSB rms | | 0.52 LSB, tt | met |
 | Sine error at every corner | at most 3 LSB rms | | 0.83 LSB, ss_hot | met |
@@ -236,31 +241,31 @@ are quoted in this section with the commit they ran on.
 
 ### 5.2 Mismatch
 
-`make mismatch` ran with the extracted core (residue bench on commit ea2adf3,
-threshold bench on 2e10c4f, the same circuits), at tt in fast
-mode, on seeds 1 to 8. The stage thresholds (t0, t1) are tolerated up to
-+-VDD/8 (187.5 mV) by the 1.5-bit redundancy, and a back-end threshold error
-of VDD/8 is half an LSB of differential nonlinearity. The threshold bench
-steps 6 mV in the threshold's own scale, so each threshold is read to
-+-3 mV. The residue error is the row's figure, with the offset removed. No
-row is made of these runs.
+`make mismatch` ran on commit 206b0e9 with the extracted core, at tt in
+fast mode, on seeds 1 to 8, on a machine loaded with other runs. The stage
+thresholds (t0, t1) are tolerated up to +-VDD/8 (187.5 mV) by the 1.5-bit
+redundancy, and a back-end threshold error of VDD/8 is half an LSB of
+differential nonlinearity. The threshold bench steps 6 mV in the
+threshold's own scale, so each threshold is read to +-3 mV, and each
+figure below is the distance from its ideal level. The residue error is
+the row's figure, with the offset removed. No row is made of these runs.
 
 | Seed | Residue error (mV) | Offset (mV) | t0 (mV) | t1 (mV) | t9_0 (mV) | t9_1 (mV) | t9_2 (mV) |
 |---|---|---|---|---|---|---|---|
-| 1 | 1.41 | 14.7 | 60 | -36 | 0 | 12 | 0 |
-| 2 | 0.48 | 9.6 | 36 | -54 | -42 | 12 | -12 |
-| 3 | 1.14 | -21.1 | 42 | -42 | -6 | 18 | 12 |
-| 4 | 0.23 | 0.3 | 48 | -60 | -30 | 0 | 12 |
-| 5 | 0.23 | 3.9 | 48 | -12 | 0 | -18 | 0 |
-| 6 | 2.24 | -35.8 | 30 | -12 | -12 | -24 | 6 |
-| 7 | 0.65 | 6.0 | 48 | -42 | 18 | 18 | 12 |
-| 8 | 0.91 | 20.9 | 66 | -6 | -12 | -18 | 0 |
+| 1 | 0.52 | -9.0 | -12 | 0 | 6 | -12 | 18 |
+| 2 | 0.39 | -24.5 | 6 | 6 | -12 | -12 | -30 |
+| 3 | 1.91 | 21.3 | 0 | 12 | 0 | 0 | 18 |
+| 4 | 1.06 | -1.8 | -6 | 12 | 0 | -18 | -6 |
+| 5 | 0.84 | -12.1 | -12 | -12 | -18 | 0 | -12 |
+| 6 | 0.38 | -2.6 | 6 | -6 | 24 | 0 | 18 |
+| 7 | 0.40 | 18.1 | -12 | -6 | 18 | 18 | 0 |
+| 8 | 0.69 | 9.9 | 6 | -6 | -6 | 30 | 6 |
 
-The residue error exceeds 1 mV on three seeds, as the design review
-foresaw for the reference packet (R6). The model is to carry this
-mismatch. Both stage thresholds sit 34 to 45 mV nearer zero than +-VDD/8
-at every corner without mismatch, and the worst seed is 66 mV away, well
-inside the redundancy.
+The residue error exceeds 1 mV on two seeds, as the design review foresaw
+for the reference packet (R6), against three seeds on commit ea2adf3. The
+model carries this mismatch. With the comparator networks redrawn, the
+stage thresholds sit within 12 mV of +-VDD/8 on every seed, where they
+sat 6 to 66 mV nearer zero before.
 
 ### 5.3 Crossings
 
@@ -382,8 +387,8 @@ by net, with its wiring to the threshold line and to its input, for the
 row `comparator_networks` (1/8 within 1 %). The four networks are mirror
 images of one another, and each node runs between vss lines and tracks.
 C2 is drawn 2.42 um square beside 2.4 um units to make up for the wiring
-that stays on C1. The stage thresholds of section 5.2 were read before
-the networks were redrawn, and those of section 5.3 after. After it the threshold bench at tt read
+that stays on C1. The stage thresholds of sections 5.2 and 5.3 were read
+after the networks were redrawn. After it the threshold bench at tt read
 t0 at -VDD/8 and t1 6 mV nearer zero than +VDD/8, at its 6 mV step, where
 both had read 42 mV nearer zero.
 
