@@ -305,6 +305,8 @@ set X0    5.0
 set XM    [expr {$X0 + ($NC - 1) * $PX / 2.0}]
 proc mx {x} { return [expr {2.0 * $::XM - $x}] }
 proc cx {j} { return [expr {$::X0 + $j * $::PX}] }
+# x of unit i of a p-side comparator network row
+proc cnx {i} { return [expr {[cx 0] + 1.4 + 4.0 * $i}] }
 
 set TOPROLE {S T F F C R Q R D Z}
 set BOTROLE {S I F O C C Q Q D Z}
@@ -491,7 +493,7 @@ set TRACKOUT [expr {$BUSOUT - 1.5 * $k}]
 # networks, each between two vss tracks (the n side mirrors)
 set k 0
 foreach nm {shield_hi hi shield_lo lo shield_end} {
-    set BX(p,$nm) [expr {[cx 0] + 1.4 + 4.0 * 10 + 3.9 + 1.5 * $k}]
+    set BX(p,$nm) [expr {[cnx 10] + 3.9 + 1.5 * $k}]
     set BX(n,$nm) [mx $BX(p,$nm)]
     incr k
 }
@@ -585,7 +587,7 @@ foreach {side nm vin c2} $CN {
     set yrow [expr {$yr - $CNPITCH * ($k % 2)}]
     set xs {}
     for {set i 0} {$i < 11} {incr i} {
-        set x [expr {[cx 0] + 1.4 + 4.0 * $i}]
+        set x [cnx $i]
         if {$side eq "n"} { set x [mx $x] }
         lappend xs $x
         if {$i == 8} { mim $x $yrow $C2W $C2L } else { mim $x $yrow $UC $UC }
