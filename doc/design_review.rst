@@ -377,9 +377,9 @@ open (design failures, items 31 and 32).
        the wiring that remains on C1.
      - Row ``comparator_networks`` (``network_error_pct``, at most 1 %)
        and ``tests/test_ratio.tcl``. On the redrawn core the row reads
-       0.19 %. The threshold bench at tt reads t0 at -VDD/8 and t1 6 mV
-       nearer zero than +VDD/8, at its 6 mV step, where both read 42 mV
-       nearer zero before. The model reads each threshold from the
+       0.19 %. The threshold bench at tt read t0 at -VDD/8 and t1 6 mV
+       nearer zero than +VDD/8, at its 6 mV step, on commit a834920,
+       where both read 42 mV nearer zero before. The model reads each threshold from the
        circuit (``model`` bench, ``threshold_hi_mv`` and
        ``threshold_lo_mv``).
    * - R19

@@ -389,8 +389,10 @@ images of one another, and each node runs between vss lines and tracks.
 C2 is drawn 2.42 um square beside 2.4 um units to make up for the wiring
 that stays on C1. The stage thresholds of sections 5.2 and 5.3 were read
 after the networks were redrawn. After it the threshold bench at tt read
-t0 at -VDD/8 and t1 6 mV nearer zero than +VDD/8, at its 6 mV step, where
-both had read 42 mV nearer zero.
+t0 at -VDD/8 and t1 6 mV nearer zero than +VDD/8, at its 6 mV step, on the
+extracted core of commit a834920 (before the opamp change of 49af4b8,
+which was not followed by a nominal threshold run at tt), where both had
+read 42 mV nearer zero on commit 38dad63.
 
 Every device of the four drawn leaves is written per finger (nf = 1 and
 mult the finger count), with the areas of its share of the drawn
