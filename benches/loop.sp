@@ -6,8 +6,8 @@ loop bench
 * resetting while stage two amplifies (n2), and stage eight in the same two
 * states against the back end (n3, n4).  Each stage under test is wired as in
 * stage.spice with three loops opened for injection: at the opamp inputs
-* (differential, series voltage), at the opamp's CM control input and at the
-* gnd1 buffer's shunt drain (both by voltage and current injection).  The DC
+* (differential), at the opamp's CM control input and at the gnd1 buffer's
+* shunt drain, each read by voltage and current injection combined.  The DC
 * point of a floating summing node comes from a 1 GH bench inductor to the
 * level that it holds in the transient, vgnd1 - (VDD/2 - vgnd1) (Cs - Cf) /
 * (Cs + Cf + C + 3/4 C + Cp), with Cs - Cf = 0.6 pF of 3.1 pF.  Junction
@@ -109,6 +109,14 @@ vdp3 r3p f3p dc 0 ac 0.5
 vdn3 r3n f3n dc 0 ac -0.5
 vdp4 r4p f4p dc 0 ac 0.5
 vdn4 r4n f4n dc 0 ac -0.5
+iip1 0 f1p dc 0 ac 0
+iin1 0 f1n dc 0 ac 0
+iip2 0 f2p dc 0 ac 0
+iin2 0 f2n dc 0 ac 0
+iip3 0 f3p dc 0 ac 0
+iin3 0 f3n dc 0 ac 0
+iip4 0 f4p dc 0 ac 0
+iin4 0 f4n dc 0 ac 0
 vc1 co1 ca1 dc 0 ac 0
 vc2 co2 ca2 dc 0 ac 0
 vc3 co3 ca3 dc 0 ac 0
@@ -162,57 +170,95 @@ let dc_distance[5] = abs((v(o4p) + v(o4n)) / 2 - v(vgnd1_source))
 let dc_point_error = 1e3 * vecmax(dc_distance)
 echo "dc_point_error_mv = $&dc_point_error"
 
-* differential loops
+* differential loops, voltage then current injection
+* In a reset network S5 drives the summing node back from the opamp's own
+* output, so the return side is not a high impedance and a voltage reading
+* alone overstates the margin (by 14 deg in stage eight's reset network).
+* The DC loop gain stays the voltage reading at 1 kHz, which is the lower
+* of the two by about 2 dB in the amplify networks.
 ac dec 20 1e3 3e9
-let t1 = -(v(r1p) - v(r1n)) / (v(f1p) - v(f1n))
+let dv1 = -(v(r1p) - v(r1n)) / (v(f1p) - v(f1n))
+let dv2 = -(v(r2p) - v(r2n)) / (v(f2p) - v(f2n))
+let dv3 = -(v(r3p) - v(r3n)) / (v(f3p) - v(f3n))
+let dv4 = -(v(r4p) - v(r4n)) / (v(f4p) - v(f4n))
+alter vdp1 acmag = 0
+alter vdn1 acmag = 0
+alter iip1 acmag = 0.5
+alter iin1 acmag = -0.5
+alter vdp2 acmag = 0
+alter vdn2 acmag = 0
+alter iip2 acmag = 0.5
+alter iin2 acmag = -0.5
+alter vdp3 acmag = 0
+alter vdn3 acmag = 0
+alter iip3 acmag = 0.5
+alter iin3 acmag = -0.5
+alter vdp4 acmag = 0
+alter vdn4 acmag = 0
+alter iip4 acmag = 0.5
+alter iin4 acmag = -0.5
+ac dec 20 1e3 3e9
+let di1 = -(i(vdp1) - i(vdn1)) / (1 + i(vdp1) - i(vdn1))
+let t1 = (ac1.dv1 * di1 - 1) / (ac1.dv1 + di1 + 2)
 let m1 = db(t1)
+let gv1 = db(ac1.dv1)
 let p1 = 180 / pi * cph(t1)
-meas ac opamp_gain_n1 find m1 at = 1e3
+meas ac opamp_gain_n1 find gv1 at = 1e3
 meas ac opamp_cross_n1 when m1 = 0
 meas ac opamp_lag_n1 find p1 at = opamp_cross_n1
 let opamp_pm_n1 = 180 + opamp_lag_n1 - 360 * floor((opamp_lag_n1 + 360) / 360)
 echo "opamp_pm_n1 = $&opamp_pm_n1"
 echo "opamp_gain_n1 = $&opamp_gain_n1"
-let t2 = -(v(r2p) - v(r2n)) / (v(f2p) - v(f2n))
+echo "opamp_cross_n1 = $&opamp_cross_n1"
+let di2 = -(i(vdp2) - i(vdn2)) / (1 + i(vdp2) - i(vdn2))
+let t2 = (ac1.dv2 * di2 - 1) / (ac1.dv2 + di2 + 2)
 let m2 = db(t2)
+let gv2 = db(ac1.dv2)
 let p2 = 180 / pi * cph(t2)
-meas ac opamp_gain_n2 find m2 at = 1e3
+meas ac opamp_gain_n2 find gv2 at = 1e3
 meas ac opamp_cross_n2 when m2 = 0
 meas ac opamp_lag_n2 find p2 at = opamp_cross_n2
 let opamp_pm_n2 = 180 + opamp_lag_n2 - 360 * floor((opamp_lag_n2 + 360) / 360)
 echo "opamp_pm_n2 = $&opamp_pm_n2"
 echo "opamp_gain_n2 = $&opamp_gain_n2"
-let t3 = -(v(r3p) - v(r3n)) / (v(f3p) - v(f3n))
+echo "opamp_cross_n2 = $&opamp_cross_n2"
+let di3 = -(i(vdp3) - i(vdn3)) / (1 + i(vdp3) - i(vdn3))
+let t3 = (ac1.dv3 * di3 - 1) / (ac1.dv3 + di3 + 2)
 let m3 = db(t3)
+let gv3 = db(ac1.dv3)
 let p3 = 180 / pi * cph(t3)
-meas ac opamp_gain_n3 find m3 at = 1e3
+meas ac opamp_gain_n3 find gv3 at = 1e3
 meas ac opamp_cross_n3 when m3 = 0
 meas ac opamp_lag_n3 find p3 at = opamp_cross_n3
 let opamp_pm_n3 = 180 + opamp_lag_n3 - 360 * floor((opamp_lag_n3 + 360) / 360)
 echo "opamp_pm_n3 = $&opamp_pm_n3"
 echo "opamp_gain_n3 = $&opamp_gain_n3"
-let t4 = -(v(r4p) - v(r4n)) / (v(f4p) - v(f4n))
+echo "opamp_cross_n3 = $&opamp_cross_n3"
+let di4 = -(i(vdp4) - i(vdn4)) / (1 + i(vdp4) - i(vdn4))
+let t4 = (ac1.dv4 * di4 - 1) / (ac1.dv4 + di4 + 2)
 let m4 = db(t4)
+let gv4 = db(ac1.dv4)
 let p4 = 180 / pi * cph(t4)
-meas ac opamp_gain_n4 find m4 at = 1e3
+meas ac opamp_gain_n4 find gv4 at = 1e3
 meas ac opamp_cross_n4 when m4 = 0
 meas ac opamp_lag_n4 find p4 at = opamp_cross_n4
 let opamp_pm_n4 = 180 + opamp_lag_n4 - 360 * floor((opamp_lag_n4 + 360) / 360)
 echo "opamp_pm_n4 = $&opamp_pm_n4"
 echo "opamp_gain_n4 = $&opamp_gain_n4"
+echo "opamp_cross_n4 = $&opamp_cross_n4"
 
 * common-mode loops, voltage then current injection
-alter vdp1 acmag = 0
-alter vdn1 acmag = 0
+alter iip1 acmag = 0
+alter iin1 acmag = 0
 alter vc1 acmag = 1
-alter vdp2 acmag = 0
-alter vdn2 acmag = 0
+alter iip2 acmag = 0
+alter iin2 acmag = 0
 alter vc2 acmag = 1
-alter vdp3 acmag = 0
-alter vdn3 acmag = 0
+alter iip3 acmag = 0
+alter iin3 acmag = 0
 alter vc3 acmag = 1
-alter vdp4 acmag = 0
-alter vdn4 acmag = 0
+alter iip4 acmag = 0
+alter iin4 acmag = 0
 alter vc4 acmag = 1
 ac dec 20 1e3 3e9
 let cv1 = -v(ca1) / v(co1)
@@ -229,7 +275,7 @@ alter vc4 acmag = 0
 alter ic4 acmag = 1
 ac dec 20 1e3 3e9
 let ci1 = i(vc1) / (1 - i(vc1))
-let c1 = (ac2.cv1 * ci1 - 1) / (ac2.cv1 + ci1 + 2)
+let c1 = (ac3.cv1 * ci1 - 1) / (ac3.cv1 + ci1 + 2)
 let cm1 = db(c1)
 let cp1 = 180 / pi * cph(c1)
 meas ac cm_cross_n1 when cm1 = 0
@@ -237,7 +283,7 @@ meas ac cm_lag_n1 find cp1 at = cm_cross_n1
 let cm_pm_n1 = 180 + cm_lag_n1 - 360 * floor((cm_lag_n1 + 360) / 360)
 echo "cm_pm_n1 = $&cm_pm_n1"
 let ci2 = i(vc2) / (1 - i(vc2))
-let c2 = (ac2.cv2 * ci2 - 1) / (ac2.cv2 + ci2 + 2)
+let c2 = (ac3.cv2 * ci2 - 1) / (ac3.cv2 + ci2 + 2)
 let cm2 = db(c2)
 let cp2 = 180 / pi * cph(c2)
 meas ac cm_cross_n2 when cm2 = 0
@@ -245,7 +291,7 @@ meas ac cm_lag_n2 find cp2 at = cm_cross_n2
 let cm_pm_n2 = 180 + cm_lag_n2 - 360 * floor((cm_lag_n2 + 360) / 360)
 echo "cm_pm_n2 = $&cm_pm_n2"
 let ci3 = i(vc3) / (1 - i(vc3))
-let c3 = (ac2.cv3 * ci3 - 1) / (ac2.cv3 + ci3 + 2)
+let c3 = (ac3.cv3 * ci3 - 1) / (ac3.cv3 + ci3 + 2)
 let cm3 = db(c3)
 let cp3 = 180 / pi * cph(c3)
 meas ac cm_cross_n3 when cm3 = 0
@@ -253,7 +299,7 @@ meas ac cm_lag_n3 find cp3 at = cm_cross_n3
 let cm_pm_n3 = 180 + cm_lag_n3 - 360 * floor((cm_lag_n3 + 360) / 360)
 echo "cm_pm_n3 = $&cm_pm_n3"
 let ci4 = i(vc4) / (1 - i(vc4))
-let c4 = (ac2.cv4 * ci4 - 1) / (ac2.cv4 + ci4 + 2)
+let c4 = (ac3.cv4 * ci4 - 1) / (ac3.cv4 + ci4 + 2)
 let cm4 = db(c4)
 let cp4 = 180 / pi * cph(c4)
 meas ac cm_cross_n4 when cm4 = 0
@@ -285,7 +331,7 @@ alter vg4 acmag = 0
 alter ig4 acmag = 1
 ac dec 20 1e3 3e9
 let gi1 = i(vg1) / (1 - i(vg1))
-let g1 = (ac4.gv1 * gi1 - 1) / (ac4.gv1 + gi1 + 2)
+let g1 = (ac5.gv1 * gi1 - 1) / (ac5.gv1 + gi1 + 2)
 let gm1 = db(g1)
 let gp1 = 180 / pi * cph(g1)
 meas ac gnd1_cross_n1 when gm1 = 0
@@ -293,7 +339,7 @@ meas ac gnd1_lag_n1 find gp1 at = gnd1_cross_n1
 let gnd1_pm_n1 = 180 + gnd1_lag_n1 - 360 * floor((gnd1_lag_n1 + 360) / 360)
 echo "gnd1_pm_n1 = $&gnd1_pm_n1"
 let gi2 = i(vg2) / (1 - i(vg2))
-let g2 = (ac4.gv2 * gi2 - 1) / (ac4.gv2 + gi2 + 2)
+let g2 = (ac5.gv2 * gi2 - 1) / (ac5.gv2 + gi2 + 2)
 let gm2 = db(g2)
 let gp2 = 180 / pi * cph(g2)
 meas ac gnd1_cross_n2 when gm2 = 0
@@ -301,7 +347,7 @@ meas ac gnd1_lag_n2 find gp2 at = gnd1_cross_n2
 let gnd1_pm_n2 = 180 + gnd1_lag_n2 - 360 * floor((gnd1_lag_n2 + 360) / 360)
 echo "gnd1_pm_n2 = $&gnd1_pm_n2"
 let gi3 = i(vg3) / (1 - i(vg3))
-let g3 = (ac4.gv3 * gi3 - 1) / (ac4.gv3 + gi3 + 2)
+let g3 = (ac5.gv3 * gi3 - 1) / (ac5.gv3 + gi3 + 2)
 let gm3 = db(g3)
 let gp3 = 180 / pi * cph(g3)
 meas ac gnd1_cross_n3 when gm3 = 0
@@ -309,7 +355,7 @@ meas ac gnd1_lag_n3 find gp3 at = gnd1_cross_n3
 let gnd1_pm_n3 = 180 + gnd1_lag_n3 - 360 * floor((gnd1_lag_n3 + 360) / 360)
 echo "gnd1_pm_n3 = $&gnd1_pm_n3"
 let gi4 = i(vg4) / (1 - i(vg4))
-let g4 = (ac4.gv4 * gi4 - 1) / (ac4.gv4 + gi4 + 2)
+let g4 = (ac5.gv4 * gi4 - 1) / (ac5.gv4 + gi4 + 2)
 let gm4 = db(g4)
 let gp4 = 180 / pi * cph(g4)
 meas ac gnd1_cross_n4 when gm4 = 0
@@ -321,24 +367,24 @@ echo "gnd1_pm_n4 = $&gnd1_pm_n4"
 * Each margin is 180 degrees plus the phase at crossover, the phase taken
 * within one turn of zero, since cph can start a turn away.
 let margins = vector(4)
-let margins[0] = ac1.opamp_pm_n1
-let margins[1] = ac1.opamp_pm_n2
-let margins[2] = ac1.opamp_pm_n3
-let margins[3] = ac1.opamp_pm_n4
+let margins[0] = ac2.opamp_pm_n1
+let margins[1] = ac2.opamp_pm_n2
+let margins[2] = ac2.opamp_pm_n3
+let margins[3] = ac2.opamp_pm_n4
 let opamp_pm_deg = vecmin(margins)
-let margins[0] = ac3.cm_pm_n1
-let margins[1] = ac3.cm_pm_n2
-let margins[2] = ac3.cm_pm_n3
-let margins[3] = ac3.cm_pm_n4
+let margins[0] = ac4.cm_pm_n1
+let margins[1] = ac4.cm_pm_n2
+let margins[2] = ac4.cm_pm_n3
+let margins[3] = ac4.cm_pm_n4
 let cm_pm_deg = vecmin(margins)
-let margins[0] = ac5.gnd1_pm_n1
-let margins[1] = ac5.gnd1_pm_n2
-let margins[2] = ac5.gnd1_pm_n3
-let margins[3] = ac5.gnd1_pm_n4
+let margins[0] = ac6.gnd1_pm_n1
+let margins[1] = ac6.gnd1_pm_n2
+let margins[2] = ac6.gnd1_pm_n3
+let margins[3] = ac6.gnd1_pm_n4
 let gnd1_pm_deg = vecmin(margins)
 let gains = vector(2)
-let gains[0] = ac1.opamp_gain_n1
-let gains[1] = ac1.opamp_gain_n3
+let gains[0] = ac2.opamp_gain_n1
+let gains[1] = ac2.opamp_gain_n3
 let opamp_loop_gain_db = vecmin(gains)
 echo "opamp_pm_deg = $&opamp_pm_deg"
 echo "cm_pm_deg = $&cm_pm_deg"
