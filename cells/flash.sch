@@ -28,6 +28,15 @@ C {opin.sym} -240 -560 0 0 {name=p18 lab=t0}
 C {iopin.sym} -80 -560 0 0 {name=p19 lab=vgnd1}
 C {iopin.sym} 80 -560 0 0 {name=p20 lab=vdd}
 C {iopin.sym} 240 -560 0 0 {name=p21 lab=vss}
+T {---- Input load ----} -420 -340 0 0 0.3 0.3 {}
+T {About 0.59 pF a side. Stage eight's reset loop needs it
+for 55 deg at ss_cold fast; 0.76 pF costs narrow mode.} -420 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -340 -190 0 0 {name=CLOADP model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {lab_pin.sym} -340 -220 0 0 {name=l901 lab=vinp}
+C {lab_pin.sym} -340 -160 0 0 {name=l902 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -340 -70 0 0 {name=CLOADN model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
+C {lab_pin.sym} -340 -100 0 0 {name=l903 lab=vinn}
+C {lab_pin.sym} -340 -40 0 0 {name=l904 lab=vss}
 T {---- Threshold +VDD/4 ----} -60 -340 0 0 0.3 0.3 {}
 T {The CM caps pull both nodes down as the input CM rises, so the PMOS inputs sit near gnd1.} 60 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -250 0 0 {name=C1C2P0 model=cap_mim_m3_1 W=2.4 L=2.4 MF=1 spiceprefix=X}
