@@ -327,6 +327,13 @@ then are entered below in the same form.
        No decision rests on a latch whose inputs move.
      - ``sine`` bench at every corner; ``residue`` bench at every corner
        for the decode's change-over.
+   * - S14
+     - Voltage injection alone read stage eight's reset loop 14 degrees
+       high (46.1 at ss_cold, fast).
+     - serious
+     - 0.59 pF a side on the flash inputs and 2.4 pF Miller capacitors.
+     - ``loop`` bench, voltage and current injection. Design failures,
+       item 33.
 
 5. Review of the drawn core
 ---------------------------
@@ -433,9 +440,9 @@ open (design failures, items 31 and 32).
      - serious
      - The Miller resistor stays res_high_po (8 um, about 1.05 kohm).
      - ``loop`` bench at the four corners in both speeds on commit
-       49af4b8: opamp margin 57.4 degrees at worst (ff_cold, narrow).
-       A 7 um resistor cost the narrow mode 3 to 6 degrees and a 11 um
-       one the fast mode (design failures, item 32).
+       a0f72e2: opamp margin 56.1 degrees at worst (ff_cold, narrow).
+       Longer resistors cost the fast mode and shorter ones the narrow
+       mode (design failures, items 32 and 33).
    * - R24
      - A fixed sink part beside a small CM-controlled part latches the
        outputs at VDD at ss_cold.
@@ -482,7 +489,7 @@ open (design failures, items 31 and 32).
    * - R28
      - The SNDR lost at 1.4 V is a slew loss of the first stage.
      - serious
-     - The cascode branch carries 200 uA per side into 2.2 pF (91 V/us)
+     - The cascode branch carries 200 uA per side into 2.4 pF (83 V/us)
        instead of 100 uA into 2 pF. The model fits memory and compression
        from a stage transient at the mode's own clock, so it carries what
        is left.

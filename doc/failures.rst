@@ -638,3 +638,66 @@ extracted core, stage two's compression at 8 MS/s is -0.16 LSB at ss_hot,
 a DC point within 18.1 mV. The cost is noise. The larger sink and source
 currents raise the opamp term from 219 uV to 243 uV at tt in fast mode, so
 the noise row, already missed, reads 280 to 292 uV over the corners.
+
+33. Reset-network margin hidden by voltage injection
+----------------------------------------------------
+
+The loop bench read each differential loop by series voltage injection
+alone. In a reset network the summing node is driven back through S5 from
+the opamp's own output, so the impedance seen back from the break is not
+small against the opamp's input, and the reading was optimistic. With
+voltage and current injection combined (commit 13cff5b) the extracted core
+read 46.1 degrees in stage eight's reset network at ss_cold in fast mode,
+with its crossover at 601 MHz, against 60.4 degrees before. Stage one's
+reset network read 54.35 degrees at ff_cold in narrow mode.
+
+Stage eight resets at unity feedback into the comparator networks alone,
+about 0.3 pF a side, while every other stage drives the 1.4 pF of the
+stage after it. Its crossover then reaches the parasitic poles of the
+output stage and the Miller network. The flash now loads its inputs with
+0.59 pF a side. A larger load lowers the fast-mode crossover but moves
+the narrow-mode second pole down, and with the 8 um Miller resistor the
+two modes met at 0.59 pF, as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load a side
+     - Stage eight, ss_cold, 8 MS/s
+     - Stage eight, ff_cold, 2 MS/s
+   * - none
+     - 46.1 deg
+     - 62.2 deg
+   * - 0.59 pF
+     - 57.0 deg
+     - 55.3 deg
+   * - 0.76 pF
+     - 58.8 deg
+     - 53.5 deg
+   * - 1.0 pF
+     - 60.3 deg
+     - 51.6 deg
+
+The load does not reach stage one, whose narrow-mode margin stayed at
+54.35 degrees. Three attempts on the Miller resistor each broke the fast
+mode. At 10 um with a 1 pF load, stage one read 60.6 degrees in narrow
+mode at ff_cold, but stage eight 43.4 degrees in fast mode at ss_cold. At
+12 um stage eight fell to 31.1 degrees there. At 9 um with 1.35 pF, stage
+one read 57.5 degrees, but stage eight 51.6 degrees in narrow mode at
+ff_cold and 54.4 degrees in fast mode at ss_cold. A single resistor puts
+the compensation zero below the second pole in fast mode and above it in
+narrow mode, so it was kept at 8 um.
+
+The Miller capacitor was then raised from 2.2 to 2.4 pF, which lowers the
+crossover in both modes. On commit a0f72e2 the loop bench reads 56.1
+degrees at worst over the four networks (ff_cold, narrow), 57.5 degrees
+in fast mode (ss_cold), a loop gain of 61.5 dB and a CM margin of 59.0
+degrees. The slew into Cc falls from 91 to 83 V/us. Stage two's
+compression at ss_hot reads 0.29 LSB at full scale and its memory
+-0.05 LSB (``make dynamic``, schematic), the residue error 0.06 to
+0.66 mV, and the noise row 277 to 288 uV instead of 280 to 292 uV.
+
+At the crossings stage one's reset network still reads 46.2 degrees in
+narrow mode at ss, 1.4 V, 85 C with R and C low (44.5 degrees with the
+2.2 pF capacitor), which stays listed. A Miller resistor switched with the
+mode would serve both speeds, and it is not built.

@@ -178,7 +178,7 @@ so they are close to CPU minutes on a loaded machine.
 | Bench | Circuit | Runs | Minutes at tt | Longest, corner | Limit |
 |---|---|---|---|---|---|
 | residue | stage one and two, clock generator, bias, driver, 13 cycles | 4 | 0.5 | 0.5 | 20 |
-| loop | four opened stage networks with their loads, .op and five .ac | 8 | 3.0 fast, 3.4 narrow | 3.5, ss_cold narrow | 30 |
+| loop | four opened stage networks with their loads, .op and six .ac | 8 | 3.0 fast, 3.4 narrow | 3.5, ss_cold narrow | 30 |
 | noise | stage one in amplification, .op, .ac and .noise | 8 | 0.1 | 0.1 | 10 |
 | startup | whole converter, supply ramp and held-output start | 8 | 5.2 fast, 4.2 narrow | 5.2, tt and ff_cold fast | 8 |
 | power | whole converter, 12 cycles | 2 | 6.3 fast, 7.0 narrow | tt only | 11 |
