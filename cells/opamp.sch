@@ -133,7 +133,7 @@ C {lab_pin.sym} 1300 570 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1300 630 0 1 {name=l50 lab=ta}
 C {lab_pin.sym} 1260 600 0 0 {name=l51 lab=vbp}
 C {lab_pin.sym} 1300 600 0 1 {name=l52 lab=vdd}
-T {10 units, 200 uA fast, 83 V/us into Cc} 1360 670 0 0 0.2 0.2 {}
+T {10 units, 200 uA fast, 90 V/us into Cc} 1360 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 600 0 0 {name=M12 W=8 L=0.5 nf=1 mult=10 model=pfet_01v8 spiceprefix=X
 ad=1.16 pd=8.29
 as=1.392 ps=9.948
@@ -204,11 +204,11 @@ C {sky130_fd_pr/res_high_po.sym} 1700 1200 0 0 {name=R3 W=2.85 L=8 model=res_hig
 C {lab_pin.sym} 1700 1170 0 0 {name=l84 lab=ob}
 C {lab_pin.sym} 1700 1230 0 0 {name=l85 lab=zb}
 C {lab_pin.sym} 1680 1200 0 0 {name=l86 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 1500 0 0 {name=C2 model=cap_mim_m3_1 W=34.4 L=34.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 1500 0 0 {name=C2 model=cap_mim_m3_1 W=33.2 L=33.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} -400 1470 0 0 {name=l87 lab=za}
 C {lab_pin.sym} -400 1530 0 0 {name=l88 lab=outp}
-T {Cc 2.4 pF} -320 1570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 20 1500 0 0 {name=C3 model=cap_mim_m3_1 W=34.4 L=34.4 MF=1 spiceprefix=X}
+T {Cc 2.2 pF} -320 1570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 20 1500 0 0 {name=C3 model=cap_mim_m3_1 W=33.2 L=33.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 0 {name=l89 lab=zb}
 C {lab_pin.sym} 20 1530 0 0 {name=l90 lab=outn}
 T {Slew clamp} -400 1690 0 0 0.4 0.4 {}
