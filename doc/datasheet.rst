@@ -152,7 +152,7 @@ Limit      56         2 (tt), 3       3                   1                100
 
 SNDR meets 56 dB at every corner, by 2.9 dB at ss_hot. Each amplify phase
 steps the opamp outputs from gnd1 to VDD/2 plus or minus VDD/4, and the
-first stage drives its 2.4 pF Miller capacitors from 200 uA per side. With
+first stage drives its 2.2 pF Miller capacitors from 200 uA per side. With
 100 uA into 2 pF (CI run of commit 029cf39) the codes at ss_hot carried a
 memory of the previous input and a third-order compression of the residue,
 and read 53.0 dB. The model fits what is left of both from a stage

@@ -331,9 +331,9 @@ then are entered below in the same form.
      - Voltage injection alone read stage eight's reset loop 14 degrees
        high (46.1 at ss_cold, fast).
      - serious
-     - 0.59 pF a side on the flash inputs and 2.4 pF Miller capacitors.
-     - ``loop`` bench, voltage and current injection. Design failures,
-       item 33.
+     - 0.59 pF a side on the flash inputs. Stage one stays listed at
+       54.35 degrees.
+     - ``loop`` bench with current injection. Design failures, item 33.
 
 5. Review of the drawn core
 ---------------------------
@@ -440,7 +440,8 @@ open (design failures, items 31 and 32).
      - serious
      - The Miller resistor stays res_high_po (8 um, about 1.05 kohm).
      - ``loop`` bench at the four corners in both speeds on commit
-       a0f72e2: opamp margin 56.1 degrees at worst (ff_cold, narrow).
+       7aa57f9: opamp margin 54.35 degrees at worst (ff_cold, narrow),
+       listed in signoff/pending.
        Longer resistors cost the fast mode and shorter ones the narrow
        mode (design failures, items 32 and 33).
    * - R24
@@ -489,7 +490,7 @@ open (design failures, items 31 and 32).
    * - R28
      - The SNDR lost at 1.4 V is a slew loss of the first stage.
      - serious
-     - The cascode branch carries 200 uA per side into 2.4 pF (83 V/us)
+     - The cascode branch carries 200 uA per side into 2.2 pF (91 V/us)
        instead of 100 uA into 2 pF. The model fits memory and compression
        from a stage transient at the mode's own clock, so it carries what
        is left.

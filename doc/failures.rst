@@ -688,16 +688,22 @@ ff_cold and 54.4 degrees in fast mode at ss_cold. A single resistor puts
 the compensation zero below the second pole in fast mode and above it in
 narrow mode, so it was kept at 8 um.
 
-The Miller capacitor was then raised from 2.2 to 2.4 pF, which lowers the
-crossover in both modes. On commit a0f72e2 the loop bench reads 56.1
-degrees at worst over the four networks (ff_cold, narrow), 57.5 degrees
-in fast mode (ss_cold), a loop gain of 61.5 dB and a CM margin of 59.0
-degrees. The slew into Cc falls from 91 to 83 V/us. Stage two's
-compression at ss_hot reads 0.29 LSB at full scale and its memory
--0.05 LSB (``make dynamic``, schematic), the residue error 0.06 to
-0.66 mV, and the noise row 277 to 288 uV instead of 280 to 292 uV.
+The Miller capacitor was then raised from 2.2 to 2.4 pF (commit a0f72e2),
+which lowers the crossover in both modes. The loop bench read 56.1 degrees
+at worst over the four networks (ff_cold, narrow) and 57.5 degrees in fast
+mode (ss_cold), the residue error 0.06 to 0.66 mV and the noise row 277
+to 288 uV. The sine run at ss_hot then read 36.2 dB, with one conversion
+in 128 coming out 55 LSB low. Stage four reported its low decision where
+the ideal residues of stages one to three put its input at -89 mV, 86 mV
+inside the -VDD/8 threshold, and stage five's decision fits an MDAC that
+applied the middle one. The slew into Cc had
+fallen from 91 to 83 V/us. The cause in stage four's comparator timing
+was not traced, so the capacitor went back to 2.2 pF (commit 7aa57f9).
 
-At the crossings stage one's reset network still reads 46.2 degrees in
-narrow mode at ss, 1.4 V, 85 C with R and C low (44.5 degrees with the
-2.2 pF capacitor), which stays listed. A Miller resistor switched with the
-mode would serve both speeds, and it is not built.
+The design kept has the 0.59 pF load, the 8 um resistor and 2.2 pF. Stage
+one's reset network reads 54.35 degrees at ff_cold in narrow mode, and
+every other network holds 55.3 degrees or more at the four corners, so
+the row stays listed as missed. At the crossings stage one's reset
+network reads 44.5 degrees at ss, 1.4 V, 85 C with R and C low, and
+53.7 degrees at ss, 1.4 V, 0 C, both in narrow mode. A Miller resistor
+switched with the mode would serve both speeds, and it is not built.
