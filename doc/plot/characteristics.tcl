@@ -60,7 +60,11 @@ foreach line [lrange $lines 1 end] {
         puts stderr "characteristics: unread value '$value' of $name at $where"
         exit 1
     }
-    dict lappend values $name $corner $value
+    set seen {}
+    if {[dict exists $values $name $corner]} {
+        set seen [dict get $values $name $corner]
+    }
+    dict set values $name $corner [linsert $seen end $value]
 }
 
 proc source_of {figure} {
