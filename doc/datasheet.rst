@@ -132,7 +132,7 @@ them.
 The sine bench converts 128 samples of a -1 dBFS sine at 61/128 of the
 sample rate with the whole converter on transistors, corrects them in the
 RTL of ``adc_correct``, and fits a sine of the known frequency to the codes.
-The following table gives its figures from the CI run of commit 206b0e9,
+The following table gives its figures from the CI run of commit 1e75fef,
 on the extracted core. The code error is the rms difference between each
 code and the voltage held on stage one's Cs when S3 opens, and the model
 error is the rms difference from the model's codes for the same held
@@ -143,10 +143,10 @@ Corner     SNDR (dB)  Code error      Against the         Model error      Stage
                       (LSB rms)       applied sine        (LSB rms)        CM error (mV)
                                       (LSB rms)
 =========  =========  ==============  ==================  ===============  ==============
-tt         60.50      0.52            0.37                0.58             4.2
-ss_hot     58.92      0.83            0.52                0.83             4.1
-ss_cold    60.75      0.64            0.35                0.69             11.5
-ff_cold    60.94      0.50            0.37                0.55             5.6
+tt         60.57      0.52            0.35                0.57             2.3
+ss_hot     58.88      0.83            0.52                0.80             6.4
+ss_cold    60.76      0.64            0.35                0.70             11.4
+ff_cold    60.90      0.49            0.37                0.56             2.7
 Limit      56         2 (tt), 3       3                   1                100
 =========  =========  ==============  ==================  ===============  ==============
 
@@ -157,7 +157,7 @@ first stage drives its 2.2 pF Miller capacitors from 200 uA per side. With
 memory of the previous input and a third-order compression of the residue,
 and read 53.0 dB. The model fits what is left of both from a stage
 transient at the same clock. The figure below shows the code error against
-the held input at tt and ss_hot, from the CI run of commit 206b0e9.
+the held input at tt and ss_hot, from the CI run of commit 1e75fef.
 
 .. image:: sine_codes.png
    :width: 560
@@ -172,7 +172,7 @@ rises once the comparators have decided and the reference pair is
 steered. trk rises about 0.8 ns after the amplify phase of stage one, so
 that the comparator networks have left reset before the input moves. The
 following table gives the residue bench's figures in fast mode from the CI
-run of commit 206b0e9.
+run of commit 1e75fef.
 
 ============================================  ======  ======  =======  =======
 Figure                                        tt      ss_hot  ss_cold  ff_cold
@@ -188,7 +188,7 @@ Residue error at 0.9 full scale (mV)          0.57    0.11    0.66     0.68
 edge and even stages on the falling edge, and its code is valid 5 rising
 edges after the falling edge at which stage one sampled. Its OpenROAD run
 for sky130_fd_sc_hd at a 125 ns period with a 5 % derate gave the slacks
-in the following table (CI run of commit 206b0e9), with no routing
+in the following table (CI run of commit 1e75fef), with no routing
 violation.
 
 =============================  ==========
@@ -238,8 +238,8 @@ the ``ibias`` pin.
 ``make linearity`` characterises the model at tt without mismatch, runs it
 on a ramp 2 % beyond both ends of full scale over 65536 conversions with
 its noise on, and takes DNL and INL from the code histogram. On the
-circuits of commit 206b0e9 it read a largest DNL of 0.40 LSB and a largest
-INL of 0.68 LSB, with no missing code (0.71 and 1.78 LSB on commit
+circuits of commit 1e75fef it read a largest DNL of 0.32 LSB and a largest
+INL of 0.50 LSB, with no missing code (0.71 and 1.78 LSB on commit
 029cf39, before the first stage's cascode branch was doubled). The figure below shows both against
 the code.
 
@@ -247,10 +247,10 @@ the code.
    :width: 560
 
 The model's spectra of a -1 dBFS sine in bin 2047 of 4096 at 8 and 2 MS/s,
-mismatch sample 2 at tt, are shown below. They read an SNDR of 58.5 dB and
+mismatch sample 2 at tt, are shown below. They read an SNDR of 58.7 dB and
 58.6 dB (``signoff sim`` run of the model bench on the circuits of commit
-206b0e9). Sample 1 at tt is one of the draws on which a stage fails in
-narrow mode (section 11) and reads 57.9 and 18.1 dB. Every plot of this datasheet is drawn by ``make plots``.
+1e75fef). Sample 1 at tt is one of the draws on which a stage fails in
+narrow mode (section 11) and reads 58.4 and 18.1 dB. Every plot of this datasheet is drawn by ``make plots``.
 
 .. image:: model_spectrum.png
    :width: 560
@@ -307,7 +307,7 @@ Stage two's sampling switch S3  --      34.4    --      32.7
 
 A dash marks a device outside the first twelve entries of that ranking.
 The figure below gives the ranking at tt in fast mode from the CI run of
-commit 206b0e9, on the extracted core, with each device's extracted
+commit 1e75fef, on the extracted core, with each device's extracted
 geometry (width per finger in um, length in um and finger count). The two
 sinks on cm_in give over half of the opamp term.
 
@@ -336,8 +336,8 @@ benches.
 11. Figures not met
 -------------------
 
-The following figures are not met in the CI run of commit 206b0e9, or in
-``make crossings`` on the same circuits. Each stays listed in
+The following figures are not met in the CI run of commit 1e75fef, or in
+``make crossings`` on the same commit. Each stays listed in
 signoff/pending with its figure.
 
 .. list-table::
@@ -347,20 +347,23 @@ signoff/pending with its figure.
    * - Row
      - Worst figure
      - Reason
+   * - Opamp phase margin (55 deg)
+     - 54.35 deg at ff_cold, 2 MS/s
+     - Stage one's reset network, read with voltage and current injection. The back end's input load brought stage eight to 57.0 deg at ss_cold, 8 MS/s. Longer Miller resistors broke the fast mode, and a 2.4 pF Miller capacitor, which gave 56.1 deg, brought a decision error into the sine run at ss_hot (design failures, item 33).
    * - Input-referred noise (200 uV)
      - 292.1 uV at ff_cold, 2 MS/s
      - The opamp's folded-cascode sinks give over half of the opamp term, and the rest of the opamp alone gives about 164 uV. Degenerating the sinks ran into the CM loop's range, and the first stage needs reworking as a whole (design failures, items 31 and 32).
    * - Model SNDR at 8 MS/s (56 dB)
-     - No figure at ff_cold, sample 1; 56.4 dB at worst elsewhere
+     - No figure at ff_cold, sample 1; 57.0 dB at worst elsewhere
      - The run at ff_cold sample 1 stops on its degenerate narrow-mode fit.
    * - Model SNDR at 2 MS/s (56 dB)
      - 18.1 dB at tt, mismatch sample 1; no figure at ff_cold, sample 1
      - On some mismatch draws a stage does not follow in narrow mode, the common-mode failure of design failures item 28, whose cause is not found.
    * - Model SNDR at 12 MS/s (stretch, 58 dB)
-     - 44.2 dB at ss_hot
+     - 45.1 dB at ss_hot
      - Stage two does not settle at a 12 MHz clock. The row is a stretch goal and gates nothing.
    * - Opamp phase margin at the crossings (55 deg)
-     - 47.9 deg at x_ss_rc_low, 2 MS/s
+     - 44.5 deg at x_ss_rc_low and 53.7 deg at x_ss_cold, 2 MS/s
      - One Miller resistor does not suit both speeds.
    * - Opamp loop gain at the crossings (60 dB)
      - 58.7 dB at x_ff_hot_low, 2 MS/s

@@ -47,25 +47,29 @@ over the four corners, in both speeds and over the mismatch samples where a
 row asks for them.
 
 The extracted column comes from the CI run of `.ci/run` on a clean clone of
-commit 206b0e9, whose circuits are those of commit 49af4b8. The schematic
-column comes from `signoff sim --schematic` runs of the residue, loop and
-noise benches on the same circuits, with the leaves written per finger as
-drawn. The whole-converter benches and the model were not run on the
+commit 1e75fef, whose circuits are those of commit 7aa57f9: the stage
+circuits of commit 49af4b8 with a 0.59 pF load a side at the back end's
+inputs. The schematic column comes from `signoff sim --schematic` runs of
+the loop bench on commit 1e75fef and of the residue and noise benches on
+commit 49af4b8, whose stage one and two are the same, with the leaves
+written per finger as drawn. The whole-converter benches and the model were not run on the
 schematic, so their schematic cells are empty. The four leaves carry no
 wire-load capacitors since the core was drawn, so the schematic figures
 are without wiring. The schematic residue run at ff_cold hit its 20-minute
-limit on a machine loaded with other runs and gave no figure. On the
-schematic the opamp margin of stage eight's
-reset network reads 48.4 deg at ss_cold in fast mode, where the extracted
-core reads 60.4 deg. The row is held on the extracted core, and the
-schematic miss is not repaired. The model rows take their parameters from
+limit on a machine loaded with other runs and gave no figure. The loop bench reads each differential loop with voltage and current
+injection combined (doc/failures.rst, item 33). On the extracted core
+stage one's reset network reads 54.35 deg at ff_cold in narrow mode, and
+the row stays listed as missed in signoff/pending. On the schematic the
+opamp margin of stage eight's reset network reads 51.4 deg at ss_cold in
+fast mode, where the extracted core reads 57.0 deg, and that schematic
+miss is not repaired. The model rows take their parameters from
 the extracted core, and the logic and flow rows have no corner.
 
 | Row | Limit | Schematic | Extracted core | Status |
 |---|---|---|---|---|
 | Stage-one residue error at 3/4 full scale | at most 1 mV | 0.29 mV, ss_hot; ff_cold not measured | 0.67 mV, ff_cold | met |
 | Input-referred noise, .noise and kT/C estimate, 85 C | at most 200 uV | 297 uV, ff_cold fast | 292 uV, ff_cold narrow | missed, pending |
-| Opamp phase margin, worst of four networks | at least 55 deg | **48.4 deg, ss_cold fast** | 57.4 deg, ff_cold narrow | met |
+| Opamp phase margin, worst of four networks | at least 55 deg | **51.4 deg, ss_cold fast** | **54.35 deg, ff_cold narrow** | missed, pending |
 | Opamp DC loop gain, amplify networks | at least 60 dB | 62.4 dB, ff_cold narrow | 61.5 dB, ff_cold narrow | met |
 | Common-mode loop phase margin | at least 50 deg | 66.0 deg, ff_cold narrow | 57.4 deg, ff_cold narrow | met |
 | gnd1 buffer loop phase margin | at least 50 deg | 52.3 deg, ss_cold narrow | 53.2 deg, ss_cold narrow | met |
@@ -75,14 +79,14 @@ the extracted core, and the logic and flow rows have no corner.
 | Sine error at every corner | at most 3 LSB rms | | 0.83 LSB, ss_hot | met |
 | Codes against the applied sine, one delay fitted (own row) | at most 3 LSB rms | | 0.52 LSB, ss_hot | met |
 | Transistor SNDR of the 128 codes, sine fit (own row) | at least 56 dB | | 58.9 dB, ss_hot | met |
-| Stage-eight output CM from VDD/2 | at most 100 mV | | 11.5 mV, ss_cold | met |
+| Stage-eight output CM from VDD/2 | at most 100 mV | | 11.4 mV, ss_cold | met |
 | Narrow-mode conversion, 8 codes at 2 MS/s (own row) | at most 3 LSB rms | | 0.47 LSB, ff_cold | met |
 | Power at 8 MS/s | at most 26 mW | | 20.9 mW, tt | met |
 | Power at 2 MS/s | at most 7 mW | | 5.43 mW, tt | met |
-| Model codes against transistor codes, rms | at most 1 LSB | | 0.83 LSB, ss_hot | met |
-| Model SNDR at 8 MS/s, six mismatch samples | at least 56 dB | | 56.4 dB, ss_hot sample 6; none at ff_cold sample 1 | missed, pending |
+| Model codes against transistor codes, rms | at most 1 LSB | | 0.80 LSB, ss_hot | met |
+| Model SNDR at 8 MS/s, six mismatch samples | at least 56 dB | | 57.0 dB, ss_hot sample 6; none at ff_cold sample 1 | missed, pending |
 | Model SNDR at 2 MS/s, six mismatch samples | at least 56 dB | | 18.1 dB, tt sample 1; none at ff_cold sample 1 | missed, pending |
-| Model SNDR at 12 MS/s (stretch) | at least 58 dB | | 44.2 dB, ss_hot | missed, gates nothing |
+| Model SNDR at 12 MS/s (stretch) | at least 58 dB | | 45.1 dB, ss_hot | missed, gates nothing |
 | Logic bench failures, conversions checked | 0, at least 4096 | | 0 of 8704 | met |
 | Reset test, unknown output bits | 0 | | 0 | met |
 | Flow routing violations, worst slack | 0, at least 0 ns | | 0, 0.116 ns (fast hold) | met |
@@ -90,19 +94,19 @@ the extracted core, and the logic and flow rows have no corner.
 
 The sine rows read the voltage held on stage one's Cs at the crossing of
 S3's gate, when S3 opens (doc/failures.rst, item 23). The code error reads
-0.52 LSB rms at tt, 0.83 at ss_hot, 0.64 at ss_cold and 0.50 at ff_cold.
-The transistor SNDR of the 128 codes is 60.5 dB at tt, 58.9 dB at ss_hot,
+0.52 LSB rms at tt, 0.83 at ss_hot, 0.64 at ss_cold and 0.49 at ff_cold.
+The transistor SNDR of the 128 codes is 60.6 dB at tt, 58.9 dB at ss_hot,
 60.8 dB at ss_cold and 60.9 dB at ff_cold, where the CI run of commit
 029cf39 read 59.1, 53.0, 56.0 and 59.8 dB. The loss at 1.4 V was the slew
 of the opamp that drives the next stage, and the first stage's cascode
 branch now carries 200 uA per side instead of 100 uA (doc/failures.rst,
 item 32). That raised the noise row from 259 to 272 uV to 280 to 292 uV,
 and the row stays open (items 31 and 32). The model agrees with the
-transistor codes within 0.55 to 0.83 LSB rms at every corner. At 8 MS/s
-the model reads 56.4 to 59.0 dB over the corners and mismatch samples, but
+transistor codes within 0.56 to 0.80 LSB rms at every corner. At 8 MS/s
+the model reads 57.0 to 59.1 dB over the corners and mismatch samples, but
 the run of ff_cold sample 1 stops on a degenerate narrow-mode fit and gives
 no figure, so both model rows stay open. On that draw, and at tt and
-ss_hot sample 1 (18.1 and 31.7 dB), a stage does not follow in narrow mode
+ss_hot sample 1 (18.1 and 31.5 dB), a stage does not follow in narrow mode
 (doc/failures.rst, item 28). Under mismatch the narrow-mode codes also
 carried an offset of 5.5 to 8.2 LSB at tt on commit 029cf39, which no row
 judges. The narrow sine row runs without mismatch and does not see the
@@ -177,29 +181,29 @@ so they are close to CPU minutes on a loaded machine.
 
 | Bench | Circuit | Runs | Minutes at tt | Longest, corner | Limit |
 |---|---|---|---|---|---|
-| residue | stage one and two, clock generator, bias, driver, 13 cycles | 4 | 0.5 | 0.5 | 20 |
-| loop | four opened stage networks with their loads, .op and six .ac | 8 | 3.0 fast, 3.4 narrow | 3.5, ss_cold narrow | 30 |
+| residue | stage one and two, clock generator, bias, driver, 13 cycles | 4 | 0.5 | 0.6 | 20 |
+| loop | four opened stage networks with their loads, .op and six .ac | 8 | 4.5 fast, 4.6 narrow | 4.7, ff_cold narrow | 30 |
 | noise | stage one in amplification, .op, .ac and .noise | 8 | 0.1 | 0.1 | 10 |
-| startup | whole converter, supply ramp and held-output start | 8 | 5.2 fast, 4.2 narrow | 5.2, tt and ff_cold fast | 8 |
-| power | whole converter, 12 cycles | 2 | 6.3 fast, 7.0 narrow | tt only | 11 |
-| sine | whole converter, 138 cycles, adc_correct in Icarus, model characterised beside it | 4 | 56.1 | 63.9, ss_cold | 96 |
-| narrow_sine | whole converter at 2 MS/s, 18 cycles, then adc_correct | 4 | 15.3 | 15.6, ss_hot | 24 |
-| model | block characterisation, then 4096 model conversions in Icarus | 28 | 1.2 to 2.0 | 2.1, ss_cold sample 6 | 5 |
+| startup | whole converter, supply ramp and held-output start | 8 | 4.4 fast, 3.8 narrow | 4.7, ff_cold fast | 8 |
+| power | whole converter, 12 cycles | 2 | 5.4 fast, 5.7 narrow | tt only | 11 |
+| sine | whole converter, 138 cycles, adc_correct in Icarus, model characterised beside it | 4 | 53.2 | 57.9, ss_cold | 96 |
+| narrow_sine | whole converter at 2 MS/s, 18 cycles, then adc_correct | 4 | 14.7 | 14.8, ss_cold | 24 |
+| model | block characterisation, then 4096 model conversions in Icarus | 28 | 1.3 to 1.7 | 1.8, ff_cold sample 5 | 5 |
 | logic, reset, flow | adc_correct in Icarus and through OpenROAD | 3 | under 0.1, under 0.1, 1.2 | | 2, 1, 5 |
 | cmsweep | opamp and cmamp, DC sweep (make cmsweep only) | 0 | under 1 | | 5 |
 | power_blocks | whole converter by block, 12 cycles (make power-blocks only) | 0 | | | 15 |
 
-These times come from the CI run of commit 206b0e9, which took 90.5
+These times come from the CI run of commit 1e75fef, which took 84
 minutes in all and passed: SIGNOFF OPEN for signoff/adc.toml, with every
 failure on the pending list, and SIGNOFF PASS for signoff/stage_core.toml.
-signoff runs eight simulations at a time. The four sine runs started about
-nine minutes in and set the length of the run, and the planted faults then
-took 18 minutes. The same circuits in the CI run of commit 029cf39 took
-44 to 50 minutes a sine run and 74 minutes in all, and the CI run of
-commit 38dad63 51 to 61 and 87 minutes, so the machine's speed varies by a
-quarter between runs. In the run of commit 206b0e9 the sine, narrow sine
-and power runs came within 20 % of their limits, which are now half again
-those times. The whole run reached its 90-minute budget. The decode change of
+signoff runs eight simulations at a time. The four sine runs started
+eight to nine minutes in and set the length of the run, and the planted
+faults then took 17 minutes. The CI run of commit 206b0e9, before the back
+end's input load, took 56.1 minutes for the sine run at tt and 90.5
+minutes in all, and the CI run of commit 029cf39 44 to 50 minutes a sine
+run and 74 minutes in all, so the machine's speed varies by a quarter
+between runs. Every run of commit 1e75fef stayed under 62 % of its limit
+(narrow sine, 14.8 of 24 minutes). The decode change of
 doc/failures.rst, item 21, had made each Newton iteration about 38 %
 dearer, and stage_logic now holds the same function in 102 transistors
 against 130 (doc/failures.rst, item 29). The 30-minute aim of the
@@ -269,7 +273,7 @@ sat 6 to 66 mV nearer zero before.
 
 ### 5.3 Crossings
 
-`make crossings` ran on commit 49af4b8 with the extracted core, at the
+`make crossings` ran on commit 1e75fef with the extracted core, at the
 crossing corners of the specification's ranges in the following table,
 with the loop bench's decision latches set to the middle decision
 (doc/failures.rst, items 21 and 22).
@@ -288,21 +292,22 @@ its ideal level.
 | Figure | Limit | x_ss_cold | x_ff_hot_low | x_ss_rc_low | x_ff_rc_high |
 |---|---|---|---|---|---|
 | Residue error (mV) | 1 | 0.65 | 0.10 | 0.67 | 0.34 |
-| Opamp phase margin (deg) | 55 | 57.4 | 62.7 | **47.9** | 63.6 |
+| Opamp phase margin (deg) | 55 | **53.7** | 60.0 | **44.5** | 55.4 |
 | Opamp loop gain (dB) | 60 | 70.9 | **58.7** | 64.6 | 62.9 |
 | CM phase margin (deg) | 50 | 60.1 | 62.3 | 55.9 | 65.2 |
 | gnd1 phase margin (deg) | 50 | 52.2 | 58.5 | 52.3 | 56.7 |
 | Loop DC point (mV) | 20 | 18.0 | 15.1 | 10.4 | 7.5 |
 | Input noise at 85 C (uV) | 200 | 297 | 282 | 313 | 274 |
-| Stage and back-end threshold error (mV) | 187.5 | 0 | 0 | 0 | 0 |
+| Stage and back-end threshold error (mV) | 187.5 | 0 | 0 | 5.6 | 0 |
 | Start-up (cycles) | 8 | 2 | 1 | 1 | 1 |
 | cmamp tail Vds (V) | | 0.235 | 0.480 | 0.366 | 0.497 |
 
-The opamp margin at x_ss_rc_low is missed in narrow mode, in stage one's
-reset network (48.0 deg on commit 029cf39), and the opamp loop gain at
-x_ff_hot_low in narrow mode (58.2 dB before). Both stay listed in
-signoff/pending after the attempts of doc/failures.rst, items 14, 19 and
-32. The noise row is missed at every corner, as in CI. Every other figure
+The opamp margin, read with voltage and current injection, is missed in
+narrow mode in stage one's reset network at x_ss_rc_low and x_ss_cold,
+and the opamp loop gain at x_ff_hot_low in narrow mode. The margin at
+x_ff_rc_high is stage eight's reset network in fast mode. These misses
+stay listed in signoff/pending after the attempts of doc/failures.rst,
+items 14, 19, 32 and 33. The noise row is missed at every corner, as in CI. Every other figure
 is met, and the cmsweep bench finds one zero of the restoring current in
 each wiring at every crossing.
 
