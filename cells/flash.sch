@@ -29,8 +29,8 @@ C {iopin.sym} -80 -560 0 0 {name=p19 lab=vgnd1}
 C {iopin.sym} 80 -560 0 0 {name=p20 lab=vdd}
 C {iopin.sym} 240 -560 0 0 {name=p21 lab=vss}
 T {---- Input load ----} -420 -340 0 0 0.3 0.3 {}
-T {About 0.59 pF a side. Stage eight's reset loop needs it
-for 55 deg at ss_cold fast; 0.76 pF costs narrow mode.} -420 -310 0 0 0.2 0.2 {}
+T {About 0.59 pF a side, which stage eight's reset loop needs
+for 55 deg at ss_cold fast. 0.76 pF costs narrow mode.} -420 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -340 -190 0 0 {name=CLOADP model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {lab_pin.sym} -340 -220 0 0 {name=l901 lab=vinp}
 C {lab_pin.sym} -340 -160 0 0 {name=l902 lab=vss}

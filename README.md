@@ -52,18 +52,19 @@ circuits of commit 49af4b8 with a 0.59 pF load a side at the back end's
 inputs. The schematic column comes from `signoff sim --schematic` runs of
 the loop bench on commit 1e75fef and of the residue and noise benches on
 commit 49af4b8, whose stage one and two are the same, with the leaves
-written per finger as drawn. The whole-converter benches and the model were not run on the
-schematic, so their schematic cells are empty. The four leaves carry no
-wire-load capacitors since the core was drawn, so the schematic figures
-are without wiring. The schematic residue run at ff_cold hit its 20-minute
-limit on a machine loaded with other runs and gave no figure. The loop bench reads each differential loop with voltage and current
-injection combined (doc/failures.rst, item 33). On the extracted core
-stage one's reset network reads 54.35 deg at ff_cold in narrow mode, and
-the row stays listed as missed in signoff/pending. On the schematic the
+written per finger as drawn. The whole-converter benches and the model were
+not run on the schematic, so their schematic cells are empty. The four
+leaves carry no wire-load capacitors since the core was drawn, so the
+schematic figures are without wiring. The schematic residue run at ff_cold
+hit its 20-minute limit on a machine loaded with other runs and gave no
+figure. The loop bench reads each differential loop with voltage and
+current injection combined (doc/failures.rst, item 33). On the extracted
+core stage one's reset network reads 54.35 deg at ff_cold in narrow mode,
+and the row stays listed as missed in signoff/pending. On the schematic the
 opamp margin of stage eight's reset network reads 51.4 deg at ss_cold in
-fast mode, where the extracted core reads 57.0 deg, and that schematic
-miss is not repaired. The model rows take their parameters from
-the extracted core, and the logic and flow rows have no corner.
+fast mode, where the extracted core reads 57.0 deg, and that schematic miss
+is not repaired. The model rows take their parameters from the extracted
+core, and the logic and flow rows have no corner.
 
 | Row | Limit | Schematic | Extracted core | Status |
 |---|---|---|---|---|
