@@ -439,9 +439,9 @@ open (design failures, items 31 and 32).
        1.1 Mohm at ss_cold, 1.4 V.
      - serious
      - The Miller resistor stays res_high_po (8 um, about 1.05 kohm).
-     - ``loop`` bench at the four corners in both speeds on commit
-       7aa57f9: opamp margin 54.35 degrees at worst (ff_cold, narrow),
-       listed in signoff/pending.
+     - ``loop`` bench at the four corners in both speeds in the CI run
+       of commit 1e75fef: opamp margin 54.35 degrees at worst (ff_cold,
+       narrow), listed in signoff/pending.
        Longer resistors cost the fast mode and shorter ones the narrow
        mode (design failures, items 32 and 33).
    * - R24
